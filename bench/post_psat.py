@@ -1,0 +1,88 @@
+#!/usr/bin/env python3
+"""Figures of the psat bench, from the table that bench/psat.sp writes."""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
+                           fundamental_power_dbm, mean_over_window, pae_pct)
+from measure.spicedata import read_wrdata  # noqa: E402
+
+F0 = 2.4e9
+PERIODS = 12            # steady-state window at the end of the record
+DRIFT_LIMIT_DB = 0.1    # the window before it must agree this well
+QUIET_END = 1.9e-9      # drive starts at 2 ns
+R_LOAD = 50.0
+R_SOURCE = 100.0
+
+CELLS = ("a", "b")
+SIDES = (("p", "sp"), ("n", "sn"))
+
+
+def last(table, end, names):
+    """The named records cut at time end."""
+    keep = table["time"] <= end
+    return table["time"][keep], [table[name][keep] for name in names]
+
+
+def main(folder):
+    names = ["time", "v(sp)", "v(sn)", "v(rfout)", "i(vvdd)", "i(vvdd_pa)", "v(vdd)", "v(vdd_pa)",
+             "v(xdut.drv_p)", "v(xdut.drv_n)"]
+    for cell in CELLS:
+        for side, source in SIDES:
+            names += [f"v(xdut.d{side}{cell})", f"v(xdut.xcell{cell}.{source})"]
+    table = read_wrdata(os.path.join(folder, "psat_tran.txt"), names)
+    t = table["time"]
+
+    pout_dbm = fundamental_power_dbm(t, table["v(rfout)"], F0, PERIODS, R_LOAD)
+    earlier_t, (earlier_v,) = last(table, t[-1] - PERIODS / F0, ["v(rfout)"])
+    drift_db = pout_dbm - fundamental_power_dbm(earlier_t, earlier_v, F0, PERIODS, R_LOAD)
+    if not abs(drift_db) <= DRIFT_LIMIT_DB:
+        sys.exit(f"post_psat: output still moving by {drift_db:.3f} dB between the last two windows")
+
+    emf = fundamental_amplitude(t, table["v(sp)"] - table["v(sn)"], F0, PERIODS)
+    p_in = available_power_w(abs(emf), R_SOURCE)
+    supplies = {"vdd": (table["v(vdd)"], table["i(vvdd)"]),
+                "vdd_pa": (table["v(vdd_pa)"], table["i(vvdd_pa)"])}
+    p_dc = dc_power_w(t, supplies, F0, PERIODS)
+    p_out = 1e-3 * 10 ** (pout_dbm / 10)
+
+    quiet_t, (i_vdd, i_vdd_pa) = last(table, QUIET_END, ["i(vvdd)", "i(vvdd_pa)"])
+    iq_vdd = -mean_over_window(quiet_t, i_vdd, F0, 2)
+    iq_vdd_pa = -mean_over_window(quiet_t, i_vdd_pa, F0, 2)
+
+    drive_p, drive_n = table["v(xdut.drv_p)"], table["v(xdut.drv_n)"]
+    drv_cm = mean_over_window(t, (drive_p + drive_n) / 2, F0, PERIODS)
+    drv_swing = abs(fundamental_amplitude(t, drive_p - drive_n, F0, PERIODS))
+
+    window = t >= t[-1] - PERIODS / F0
+    vds_lv = vds_hv = -math.inf
+    for cell in CELLS:
+        for side, source in SIDES:
+            drain = table[f"v(xdut.d{side}{cell})"][window]
+            middle = table[f"v(xdut.xcell{cell}.{source})"][window]
+            vds_lv = max(vds_lv, float(np.max(middle)))
+            vds_hv = max(vds_hv, float(np.max(drain - middle)))
+
+    print(f"pout_dbm = {pout_dbm:.4f}")
+    print(f"pae_pct = {pae_pct(p_out, p_in, p_dc):.4f}")
+    print(f"pdc_mw = {1e3 * p_dc:.4f}")
+    print(f"pin_avail_dbm = {10 * math.log10(p_in / 1e-3):.4f}")
+    print(f"pout_drift_db = {drift_db:.4f}")
+    print(f"iq_vdd_ma = {1e3 * iq_vdd:.4f}")
+    print(f"iq_vdd_pa_ma = {1e3 * iq_vdd_pa:.4f}")
+    print(f"drv_cm_v = {drv_cm:.4f}")
+    print(f"drv_swing_v = {drv_swing:.4f}")
+    print(f"vds_lv_max_v = {vds_lv:.4f}")
+    print(f"vds_hv_max_v = {vds_hv:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main(os.environ.get("SIGNOFF_DIR", "."))
+    except ValueError as error:
+        sys.exit(f"post_psat: {error}")

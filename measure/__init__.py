@@ -1,0 +1,1 @@
+"""Measurement helpers for the Jabex benches (ngspice tables, power, S-parameters, settling)."""

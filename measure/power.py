@@ -1,0 +1,120 @@
+"""Power, PAE and window averages from transient records."""
+
+import math
+
+import numpy as np
+
+# Least resampling density, points per period
+_SAMPLES_PER_PERIOD = 256
+
+
+def _window(t, f0, periods):
+    """Check the record and return the start time of the last whole periods."""
+    t = np.asarray(t, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError("time must be a 1-D record of at least two points")
+    if not np.all(np.isfinite(t)) or np.any(np.diff(t) <= 0):
+        raise ValueError("time must be finite and strictly increasing")
+    if not f0 > 0:
+        raise ValueError(f"f0 must be positive, got {f0}")
+    if periods < 1 or periods != int(periods):
+        raise ValueError(f"periods must be a whole number of at least 1, got {periods}")
+
+    length = int(periods) / f0
+    start = t[-1] - length
+    # Allow for rounding when the record is exactly as long as the window
+    if start < t[0] - 1e-9 * length:
+        raise ValueError(f"record of {t[-1] - t[0]:.4g} s is shorter than {int(periods)} periods "
+                         f"({length:.4g} s)")
+    return max(start, t[0])
+
+
+def _signal(t, y):
+    y = np.asarray(y, dtype=float)
+    if y.shape != np.shape(t):
+        raise ValueError(f"signal has shape {y.shape}, time has {np.shape(t)}")
+    if not np.all(np.isfinite(y)):
+        raise ValueError("signal holds a non-finite value")
+    return y
+
+
+def fundamental_amplitude(t, y, f0, periods):
+    """Complex peak amplitude A of the f0 tone over the last whole periods.
+
+    The phase refers to t = 0, so the tone is Re(A exp(j 2 pi f0 t)).
+    """
+    start = _window(t, f0, periods)
+    y = _signal(t, y)
+    t = np.asarray(t, dtype=float)
+
+    raw_points = np.count_nonzero(t >= start)
+    count = max(_SAMPLES_PER_PERIOD * int(periods), 2 * raw_points)
+    grid = start + np.arange(count) * (int(periods) / f0 / count)
+    samples = np.interp(grid, t, y)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * f0 * grid)))
+
+
+def fundamental_power_dbm(t, v, f0, periods, r_load):
+    """Power of the f0 tone of voltage v in the resistor r_load, in dBm (-inf for no tone)."""
+    if not r_load > 0:
+        raise ValueError(f"load resistance must be positive, got {r_load}")
+    amplitude = abs(fundamental_amplitude(t, v, f0, periods))
+    if amplitude == 0:
+        return -math.inf
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * r_load) / 1e-3)
+
+
+def mean_over_window(t, y, f0, periods):
+    """Time average of y over the last whole periods, trapezoid on the raw points."""
+    start = _window(t, f0, periods)
+    y = _signal(t, y)
+    t = np.asarray(t, dtype=float)
+
+    inside = t > start
+    times = np.concatenate(([start], t[inside]))
+    values = np.concatenate(([np.interp(start, t, y)], y[inside]))
+    area = np.sum(np.diff(times) * (values[1:] + values[:-1])) / 2.0
+    return float(area / (times[-1] - times[0]))
+
+
+def dc_power_w(t, supplies, f0, periods):
+    """Summed DC power of the supplies over the last whole periods, the mean of -v*i for each.
+
+    supplies maps a name to (voltage, current), with the current as ngspice's i(vname).
+    ngspice counts it into the + terminal, so a supply that delivers power shows a
+    negative current. The voltage can be a record or a constant.
+    """
+    if not supplies:
+        raise ValueError("no supplies given")
+    total = 0.0
+    for name, (voltage, current) in supplies.items():
+        try:
+            current = _signal(t, current)
+            voltage = _signal(t, np.broadcast_to(np.asarray(voltage, dtype=float), current.shape))
+            total += mean_over_window(t, -voltage * current, f0, periods)
+        except ValueError as error:
+            raise ValueError(f"supply {name}: {error}") from None
+    return total
+
+
+def pae_pct(p_out_w, p_in_w, p_dc_w):
+    """Power-added efficiency in percent, 100 (Pout - Pin) / Pdc."""
+    if not p_dc_w > 0:
+        raise ValueError(f"DC power must be positive, got {p_dc_w} W")
+    return 100.0 * (p_out_w - p_in_w) / p_dc_w
+
+
+def available_power_w(v_emf_peak, r_source):
+    """Available power of a sinusoid of peak EMF v behind r_source, v^2 / (8 R)."""
+    if not r_source > 0:
+        raise ValueError(f"source resistance must be positive, got {r_source}")
+    return v_emf_peak ** 2 / (8.0 * r_source)
+
+
+def noise_dbm_per_hz(v_rms_per_rthz, r_load):
+    """Noise density in dBm/Hz of a voltage density (V/sqrt(Hz)) across r_load."""
+    if not r_load > 0:
+        raise ValueError(f"load resistance must be positive, got {r_load}")
+    if not v_rms_per_rthz > 0 or not math.isfinite(v_rms_per_rthz):
+        raise ValueError(f"noise density must be positive and finite, got {v_rms_per_rthz}")
+    return 10.0 * math.log10(v_rms_per_rthz ** 2 / r_load / 1e-3)

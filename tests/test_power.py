@@ -1,0 +1,145 @@
+"""Tests of the power, efficiency and window measurements."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.power import (available_power_w, dc_power_w, fundamental_amplitude, noise_dbm_per_hz,
+                           fundamental_power_dbm, mean_over_window, pae_pct)
+from measure.spicedata import read_wrdata
+
+F0 = 2.4e9
+OMEGA = 2 * np.pi * F0
+
+
+def uneven_time(periods=20, seed=7):
+    """Time points with steps drawn between 0.2 and 1.8 ps, ending exactly at the last period."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.2e-12, 1.8e-12, size=int(periods / F0 / 1e-12) + 10)
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < periods / F0]
+    return np.append(t, periods / F0)
+
+
+def test_fundamental_with_harmonic_and_offset():
+    t = uneven_time()
+    v = 0.3 + 0.5 * np.sin(OMEGA * t + 0.4) + 0.2 * np.sin(3 * OMEGA * t)
+
+    amplitude = fundamental_amplitude(t, v, F0, 10)
+    assert amplitude == pytest.approx(0.5 * np.exp(1j * (0.4 - np.pi / 2)), abs=1e-4)
+
+    # 0.5 V peak in 50 ohm is 2.5 mW
+    expected = 10 * math.log10(2.5)
+    assert fundamental_power_dbm(t, v, F0, 10, 50.0) == pytest.approx(expected, abs=0.002)
+
+
+def test_fundamental_uses_the_last_periods():
+    t = uneven_time()
+    amplitude = np.where(t < 10 / F0, 1.0, 0.25)
+    v = amplitude * np.cos(OMEGA * t)
+
+    assert abs(fundamental_amplitude(t, v, F0, 10)) == pytest.approx(0.25, rel=1e-3)
+    assert abs(fundamental_amplitude(t, v, F0, 20)) == pytest.approx(0.625, rel=1e-3)
+
+
+def test_no_tone_is_minus_infinity():
+    t = uneven_time(periods=2)
+    assert fundamental_power_dbm(t, np.zeros_like(t), F0, 1, 50.0) == -math.inf
+
+
+def test_mean_over_window():
+    t = uneven_time()
+    wave = 0.3 + 0.5 * np.sin(OMEGA * t + 0.4)
+    assert mean_over_window(t, wave, F0, 10) == pytest.approx(0.3, abs=1e-5)
+
+    # a ramp averages to its value at the middle of the window
+    middle = t[-1] - 5 / F0
+    assert mean_over_window(t, t, F0, 10) == pytest.approx(middle, rel=1e-12)
+
+
+def test_dc_power_with_ngspice_sign():
+    t = uneven_time()
+    ripple = np.sin(2 * OMEGA * t)
+    supplies = {
+        "vdd": (1.2, np.full_like(t, -0.01)),
+        "vdd_pa": (1.5 + 0.1 * ripple, -(0.1 + 0.02 * ripple)),
+    }
+
+    # 12 mW plus 150 mW plus the ripple product 0.1 * 0.02 / 2
+    assert dc_power_w(t, supplies, F0, 10) == pytest.approx(0.163, rel=1e-4)
+
+
+def test_dc_power_from_ngspice_table():
+    data = read_wrdata(Path(__file__).parent / "cases" / "wrdata_tran.txt")
+    supplies = {"vdd": (data["v(vdd)"], data["i(vdd)"])}
+
+    assert dc_power_w(data["time"], supplies, F0, 1) == pytest.approx(2.4e-3, rel=1e-6)
+
+
+def test_pae_and_available_power():
+    assert pae_pct(0.05, 0.005, 0.15) == pytest.approx(30.0)
+    assert pae_pct(0.005, 0.05, 0.15) == pytest.approx(-30.0)
+
+    assert available_power_w(1.0, 50.0) == pytest.approx(2.5e-3)
+    emf_for_5dbm = math.sqrt(8 * 50 * 10 ** (5 / 10) * 1e-3)
+    assert 10 * math.log10(available_power_w(emf_for_5dbm, 50.0) / 1e-3) == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("p_dc", [0.0, -0.1])
+def test_pae_rejects_no_dc_power(p_dc):
+    with pytest.raises(ValueError, match="DC power"):
+        pae_pct(0.05, 0.005, p_dc)
+
+
+def test_bad_resistances():
+    t = uneven_time(periods=2)
+    with pytest.raises(ValueError, match="source resistance"):
+        available_power_w(1.0, 0.0)
+    with pytest.raises(ValueError, match="load resistance"):
+        fundamental_power_dbm(t, np.sin(OMEGA * t), F0, 1, -50.0)
+
+
+def test_bad_records():
+    t = uneven_time(periods=4)
+    v = np.sin(OMEGA * t)
+
+    with pytest.raises(ValueError, match="shorter than 5 periods"):
+        fundamental_amplitude(t, v, F0, 5)
+    with pytest.raises(ValueError, match="at least 1"):
+        fundamental_amplitude(t, v, F0, 0)
+    with pytest.raises(ValueError, match="whole number"):
+        mean_over_window(t, v, F0, 1.5)
+
+    repeated = t.copy()
+    repeated[100] = repeated[99]
+    with pytest.raises(ValueError, match="increasing"):
+        fundamental_amplitude(repeated, v, F0, 2)
+
+    broken = v.copy()
+    broken[-3] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        fundamental_power_dbm(t, broken, F0, 2, 50.0)
+    with pytest.raises(ValueError, match="supply vdd: signal holds a non-finite"):
+        dc_power_w(t, {"vdd": (1.2, broken)}, F0, 2)
+    with pytest.raises(ValueError, match="shape"):
+        mean_over_window(t, v[:-1], F0, 2)
+
+
+def test_record_exactly_one_window():
+    t = uneven_time(periods=3)
+    assert abs(fundamental_amplitude(t, np.cos(OMEGA * t), F0, 3)) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_noise_density_in_dbm_per_hz():
+    # 1 nV/rtHz across 50 ohm is 2e-20 W/Hz, -167.0 dBm/Hz; 2 nV/rtHz is 6.02 dB more
+    assert noise_dbm_per_hz(1e-9, 50.0) == pytest.approx(-166.990, abs=1e-3)
+    assert noise_dbm_per_hz(2e-9, 50.0) - noise_dbm_per_hz(1e-9, 50.0) == pytest.approx(6.0206, abs=1e-4)
+    assert noise_dbm_per_hz(1e-9, 25.0) == pytest.approx(-163.980, abs=1e-3)
+
+
+@pytest.mark.parametrize("density, r_load", [(0.0, 50.0), (-1e-9, 50.0), (math.nan, 50.0), (1e-9, 0.0)])
+def test_noise_density_rejects_bad_input(density, r_load):
+    with pytest.raises(ValueError):
+        noise_dbm_per_hz(density, r_load)
