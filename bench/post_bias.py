@@ -10,6 +10,8 @@ from measure.spicedata import read_wrdata  # noqa: E402
 
 EN_RISE = 1e-6          # the EN edge in bench/bias.sp
 SETTLE = 2e-6
+# Every bias output sits near a gate-source voltage (0.5 to 1 V) when the core runs.
+RUNNING_FLOOR = 0.25
 NETS = {"vb": "v(xdut.vb)", "vbn": "v(xdut.vbn)", "vbin": "v(xdut.vbin)"}
 
 
@@ -23,10 +25,10 @@ def main(folder):
         final[name] = float(running[vector][0])
     outputs = {name: record[vector] for name, vector in NETS.items()}
 
-    error, _ = settle_error_pct(record["time"], outputs, final, EN_RISE + SETTLE)
-    print(f"settle_error_pct = {error:.5f}")
     for name, value in final.items():
         print(f"{name}_v = {value:.4f}")
+    error, _ = settle_error_pct(record["time"], outputs, final, EN_RISE + SETTLE, RUNNING_FLOOR)
+    print(f"settle_error_pct = {error:.5f}")
 
 
 if __name__ == "__main__":

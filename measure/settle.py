@@ -6,11 +6,12 @@ import numpy as np
 _MIN_FINAL = 1e-3
 
 
-def settle_error_pct(time, outputs, final, t_check):
+def settle_error_pct(time, outputs, final, t_check, floor=_MIN_FINAL):
     """Worst settling error in percent, as (error, name), at t_check and at the record end.
 
     Each output is judged by the larger of its relative errors at t_check (interpolated)
-    and at the last point, so a record that drifts off after t_check also fails.
+    and at the last point, so a record that drifts off after t_check also fails. A final
+    value below floor in magnitude means the operating point is not the running state.
     """
     time = np.asarray(time, dtype=float)
     if time.ndim != 1 or time.size < 2:
@@ -26,20 +27,20 @@ def settle_error_pct(time, outputs, final, t_check):
 
     worst = (-1.0, "")
     for name in sorted(outputs):
-        error = _error_pct(name, time, outputs[name], final[name], t_check)
+        error = _error_pct(name, time, outputs[name], final[name], t_check, floor)
         if error > worst[0]:
             worst = (error, name)
     return worst
 
 
-def _error_pct(name, time, values, target, t_check):
+def _error_pct(name, time, values, target, t_check, floor):
     values = np.asarray(values, dtype=float)
     if values.shape != time.shape:
         raise ValueError(f"{name}: {values.shape} values for {time.size} time points")
     if not np.all(np.isfinite(values)) or not np.isfinite(target):
         raise ValueError(f"{name}: non-finite value")
-    if abs(target) < _MIN_FINAL:
-        raise ValueError(f"{name}: final value {target} is below 1 mV, no running state")
+    if abs(target) < floor:
+        raise ValueError(f"{name}: final value {target} V is below {floor} V, no running state")
 
     at_check = float(np.interp(t_check, time, values))
     error = max(abs(at_check - target), abs(float(values[-1]) - target))

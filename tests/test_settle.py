@@ -47,8 +47,16 @@ def test_worst_output_in_both_orders():
 
 @pytest.mark.parametrize("final", [0.0, 5e-4, -5e-4])
 def test_no_running_state(final):
-    with pytest.raises(ValueError, match="below 1 mV"):
+    with pytest.raises(ValueError, match="no running state"):
         settle_error_pct(TIME, {"vbias": np.zeros_like(TIME)}, {"vbias": final}, 2e-6)
+
+
+def test_dead_core_under_the_floor():
+    # a core that never starts: VB sits at 4 mV in the operating point and in the transient
+    dead = {"vb": np.full_like(TIME, 4e-3)}
+    assert settle_error_pct(TIME, dead, {"vb": 4e-3}, 2e-6)[0] == pytest.approx(0.0)
+    with pytest.raises(ValueError, match="no running state"):
+        settle_error_pct(TIME, dead, {"vb": 4e-3}, 2e-6, floor=0.25)
 
 
 def test_bad_inputs():

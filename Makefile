@@ -1,0 +1,27 @@
+# Jabex flow: sizing tables, tests, benches and sign-off
+PYTHON ?= python3
+CONFIG := signoff/jabex.toml
+STAMP := build/.setup
+
+.PHONY: setup gmid test psat sparam bias noise signoff clean
+
+setup: $(STAMP)
+
+$(STAMP): requirements.txt
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	@mkdir -p build && touch $@
+
+gmid: $(STAMP)
+	$(PYTHON) sizing/gmid.py
+
+test: $(STAMP)
+	$(PYTHON) -m pytest -q tests
+
+psat sparam bias noise: $(STAMP)
+	signoff sim $(CONFIG) $@ --corner typ
+
+signoff: $(STAMP) gmid
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
