@@ -17,7 +17,8 @@ XMcsp sp gp VSS VSS sg13_lv_nmos w=1200u l=0.13u ng=240
 XMcsn sn gn VSS VSS sg13_lv_nmos w=1200u l=0.13u ng=240
 
 * common-gate devices, 120 x 10 um, one shared gate node so its bypass carries common mode only
-* The hv device sets the knee (3.3 ohm at VGS = VDD_PA - 0.2 V, ron_typ 3993 ohm um).
+* The hv device sets the knee: 3.3 ohm at VGS = VDD_PA - 0.2 V at typ (ron_typ 3993 ohm um),
+* 7.1 ohm at slow_hot (ron_slow_hot 8529 ohm um), where the slow corners lose their power.
 * Wider devices lower the knee but add source capacitance that the lv device must swing every
 * cycle: 1500 um gave 0.35 dB less Psat at typ, 2400 um 0.5 to 1.4 dB less with an ideal drive.
 XMcgp DP gc sp VSS sg13_hv_nmos w=1200u l=0.45u ng=120

@@ -10,7 +10,8 @@ XRtp gp VBIN VSS rppd w=10u l=1.65u
 XRtn gn VBIN VSS rppd w=10u l=1.65u
 XCbin VBIN VSS cap_cmim w=75u l=75u
 
-* input pair, 120 x 5 um, fully switched by 5 dBm (0.4 V peak per side at the gates)
+* input pair, 120 x 5 um, 50 uA/um at 30 mA, gm/ID near 7 S/A (between the 10 and 5 S/A
+* points of sg13_lv_nmos_typ), so 5 dBm (0.4 V peak per side at the gates) switches it fully
 XMp OUTN gp tail VSS sg13_lv_nmos w=600u l=0.13u ng=120
 XMn OUTP gn tail VSS sg13_lv_nmos w=600u l=0.13u ng=120
 

@@ -36,7 +36,7 @@ Figures come from `signoff run signoff/jabex.toml`, the run that CI repeats, on 
 
 The project adds two rows of its own: `bias_running` (VB in the running operating point at least 0.3 V, met, worst 0.66 V at fast_cold) and `pae_supply_cross` (PAE at slow_hot with the supplies at opposite ends of their ranges, pending, worst 2.91 %).
 
-At typ the amplifier delivers 16.2 dBm for 254 mW, with 23.7 dB of small-signal gain. The slow corners fall well short of the output power, and `signoff/pending` gives every unmet row with its figure and reason. The output stage is the limit. Its cascode gate sits at VDD_PA, so at 1.35 V and in the slow process the thick-oxide device cannot carry the current that the load needs, and widening it costs more at 2.4 GHz than it gains (`doc/failures/cascode_knee.rst`).
+At typ the amplifier delivers 16.2 dBm for 254 mW, with 23.7 dB of small-signal gain. The slow corners fall well short of the output power, and `signoff/pending` gives every unmet row with its figure and reason. The output stage is the limit. Its cascode gate sits at VDD_PA, so at 1.35 V and in the slow process the thick-oxide device cannot carry the current that the load needs, and widening it costs more at 2.4 GHz than it gains (`doc/failures/cascode_knee.rst`). Note also that the common-source device peaks at 1.78 V drain-source at fast_cold (1.20 V at typ), which is above the 1.32 V that the cascode should hold it under. This is listed in `signoff/pending` but is not a row yet.
 
 ### Gain against the budget
 
