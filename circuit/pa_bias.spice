@@ -1,7 +1,7 @@
 * pa_bias: constant-gm bias for the Jabex driver and power cells
 
 .subckt pa_bias EN VBN VBIN VB VDD VSS
-* VB replica current over the core current (640 uA at typ, about 50 mA quiescent per CS device)
+* VB replica current over the core current (640 uA at typ, about 60 mA quiescent per CS device)
 .param vb_ratio=64
 
 * enable inverter

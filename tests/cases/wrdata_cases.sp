@@ -1,4 +1,4 @@
-* wrdata layouts for the measure package tests
+* Generator of wrdata_op.txt, wrdata_tran.txt and wrdata_ac.txt (ngspice -b wrdata_cases.sp here)
 vdd vdd 0 dc 1.2
 rload vdd bias 300
 rbias bias 0 300
