@@ -8,7 +8,7 @@ STAMP := build/.setup
 setup: $(STAMP)
 
 $(STAMP): requirements.txt
-	$(PYTHON) -m pip install --quiet -r requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
 gmid: $(STAMP)
