@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions signoff clean
+.PHONY: setup gmid test psat sparam bias noise junctions network signoff clean
 
 setup: $(STAMP)
 
@@ -17,7 +17,7 @@ gmid: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-psat sparam bias noise junctions: $(STAMP)
+psat sparam bias noise junctions network: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ
 
 signoff: $(STAMP) gmid

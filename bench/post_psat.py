@@ -9,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
-                           fundamental_power_dbm, mean_over_window, pae_pct)
+                           fundamental_power_dbm, mean_over_window, pae_pct, value_at_peaks)
 from measure.spicedata import read_wrdata  # noqa: E402
 
 F0 = 2.4e9
@@ -34,7 +34,7 @@ def main(folder):
              "v(xdut.drv_p)", "v(xdut.drv_n)"]
     for cell in CELLS:
         for side, source in SIDES:
-            names += [f"v(xdut.d{side}{cell})", f"v(xdut.xcell{cell}.{source})"]
+            names += [f"v(xdut.g{side}{cell})", f"v(xdut.d{side}{cell})", f"v(xdut.xcell{cell}.{source})"]
     table = read_wrdata(os.path.join(folder, "psat_tran.txt"), names)
     t = table["time"]
 
@@ -60,13 +60,21 @@ def main(folder):
     drv_swing = abs(fundamental_amplitude(t, drive_p - drive_n, F0, PERIODS))
 
     window = t >= t[-1] - PERIODS / F0
-    vds_lv = vds_hv = -math.inf
+    drv_min = float(min(np.min(drive_p[window]), np.min(drive_n[window])))
+
+    # The common-source device is in triode at the current peak, so its current peaks
+    # with its gate, and the stack voltage there is the knee.
+    vds_lv = vds_hv = knee = -math.inf
+    gate_swing = math.inf
     for cell in CELLS:
         for side, source in SIDES:
-            drain = table[f"v(xdut.d{side}{cell})"][window]
-            middle = table[f"v(xdut.xcell{cell}.{source})"][window]
-            vds_lv = max(vds_lv, float(np.max(middle)))
-            vds_hv = max(vds_hv, float(np.max(drain - middle)))
+            gate = table[f"v(xdut.g{side}{cell})"]
+            drain = table[f"v(xdut.d{side}{cell})"]
+            middle = table[f"v(xdut.xcell{cell}.{source})"]
+            vds_lv = max(vds_lv, float(np.max(middle[window])))
+            vds_hv = max(vds_hv, float(np.max(drain[window] - middle[window])))
+            knee = max(knee, value_at_peaks(t, gate, drain, F0, PERIODS))
+            gate_swing = min(gate_swing, abs(fundamental_amplitude(t, gate, F0, PERIODS)))
 
     print(f"pout_dbm = {pout_dbm:.4f}")
     print(f"pae_pct = {pae_pct(p_out, p_in, p_dc):.4f}")
@@ -77,6 +85,9 @@ def main(folder):
     print(f"iq_vdd_pa_ma = {1e3 * iq_vdd_pa:.4f}")
     print(f"drv_cm_v = {drv_cm:.4f}")
     print(f"drv_swing_v = {drv_swing:.4f}")
+    print(f"drv_min_v = {drv_min:.4f}")
+    print(f"gate_swing_v = {gate_swing:.4f}")
+    print(f"knee_v = {knee:.4f}")
     print(f"vds_lv_max_v = {vds_lv:.4f}")
     print(f"vds_hv_max_v = {vds_hv:.4f}")
 

@@ -2,6 +2,7 @@
 .include circuit/jabex_pa.spice
 
 * 100 ohm differential source, 5 dBm available, drive from 2 ns
+* 28 ns of drive, about four time constants of VB, which rises by 20 mV under drive
 .param f0=2.4g pav_dbm=5 tdrive=2n
 .param vemf={sqrt(8*100*1e-3*pwr(10,pav_dbm/10))/2}
 Vsp sp 0 SIN(0 {vemf} {f0} {tdrive})
@@ -23,8 +24,8 @@ Rload RFOUT 0 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.dpa) v(xdut.dna) v(xdut.dpb) v(xdut.dnb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
-tran 2p 16n 0 2p
-wrdata psat_tran.txt v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.dpa) v(xdut.dna) v(xdut.dpb) v(xdut.dnb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+save v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.dpa) v(xdut.dna) v(xdut.dpb) v(xdut.dnb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+tran 2p 30n 0 2p
+wrdata psat_tran.txt v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.dpa) v(xdut.dna) v(xdut.dpb) v(xdut.dnb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
 .endc
 .end

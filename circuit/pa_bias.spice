@@ -1,8 +1,6 @@
 * pa_bias: constant-gm bias for the Jabex driver and power cells
 
-.subckt pa_bias EN VBN VBIN VB VDD VSS
-* VB replica current over the core current (640 uA at typ, about 60 mA quiescent per CS device)
-.param vb_ratio=64
+.subckt pa_bias EN VBN VBIN VB VDD VDD_PA VSS
 
 * enable inverter
 XMenp ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -28,10 +26,14 @@ XMsense SUP VGN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1 $ sinks about 20x the pull
 XMinj VGP SUP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMsoff SUP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
-* VB replica
-XMpvb VB VGP VDD VDD sg13_lv_pmos w={vb_ratio*20u} l=1u ng=256 $ vb_ratio times XMp2
-XMvb VB VB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 1/120 of the CS device, same 5 um finger
-XCvb VB VSS cap_cmim w=40u l=40u $ about 2.4 pF bypass
+* VB replica of the whole stack, 1/60 of one side of a cell
+* 14 core currents (140 uA at typ) ask for about 9 mA per common-source device.
+* The lv gate is tied to the top of the stack, so the replica fits under VDD at
+* slow_cold, and the quiescent point is one that the cascode can carry.
+XMpvb VB VGP VDD VDD sg13_lv_pmos w=280u l=1u ng=56 $ 14 times XMp2
+XMvbh VB VDD_PA VBM VSS sg13_hv_nmos w=50u l=0.45u ng=5 $ 5 x 10 um, as one unit of the cascode
+XMvbl VBM VB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 2 x 5 um, as the common-source finger
+XCvb VB VSS cap_cmim w=75u l=75u $ 8.4 pF, even-harmonic return of the gate inductors
 XMvboff VB ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * reference stack
@@ -106,13 +108,12 @@ XRref53 RS52 VSS VSS rppd w=10u l=2u
 
 * VBN unit
 XMpbn VBN P VDD VDD sg13_lv_pmos w=400u l=1u ng=80 $ 1:1 with XMpp
-XMbn VBN VBN VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1 $ 1/560 of the driver tail
+XMbn VBN VBN VSS VSS sg13_lv_nmos w=5u l=0.26u ng=1 $ one unit of the driver tail
 XMbnoff VBN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * VBIN replica
 XMpbin VBIN P VDD VDD sg13_lv_pmos w=400u l=1u ng=80 $ one I_unit, 27 uA/um in the replica
-XMbin VBIN VBIN SX VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of the input pair
-XRx SX VSS VSS rppd w=1u l=7.7u $ about 0.28 V at 135 uA, left to the tail as Vds
+XMbin VBIN VBIN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of the input pair
 XMbinoff VBIN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 
 * wire load

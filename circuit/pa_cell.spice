@@ -1,30 +1,27 @@
-* pa_cell: cascode push-pull power cell
-.subckt pa_cell INP INN DP DN VB VDD_PA VSS
+* pa_cell: cascode push-pull power cell, class AB
+.subckt pa_cell INP INN GP GN DP DN VDD_PA VSS
 
-* input coupling, 14.7 pF per side against about 1.7 pF of gate
-XCcp1 INP gp cap_cmim w=70u l=70u
-XCcp2 INP gp cap_cmim w=70u l=70u
-XCcn1 INN gn cap_cmim w=70u l=70u
-XCcn2 INN gn cap_cmim w=70u l=70u
+* series element of the interstage L-section, 0.33 pF per side
+XCcp INP GP cap_cmim w=14u l=14u
+XCcn INN GN cap_cmim w=14u l=14u
 
-* gate bias from VB, 5 kohm each so the RF sees an open
-XRbp VB gp VSS rhigh w=1u l=3.3u
-XRbn VB gn VSS rhigh w=1u l=3.3u
+* common-source devices, 120 x 5 um
+* Ron*W 951 ohm um at VGS 1.1 V, VDS 0.05 V, slow_hot: 1.6 ohm, a third of the stack.
+* Wider costs gate capacitance, which the interstage and driver pay for at 2.4 GHz.
+XMcsp sp GP VSS VSS sg13_lv_nmos w=600u l=0.13u ng=120
+XMcsn sn GN VSS VSS sg13_lv_nmos w=600u l=0.13u ng=120
 
-* common-source devices, 240 x 5 um
-* 0.62 ohm in triode at VGS 1.1 V (ron_typ 743 ohm um), small beside the cascode.
-XMcsp sp gp VSS VSS sg13_lv_nmos w=1200u l=0.13u ng=240
-XMcsn sn gn VSS VSS sg13_lv_nmos w=1200u l=0.13u ng=240
+* common-gate devices, 30 units of 10 x 10 um per side
+* Ron*W 11110 ohm um at VGS 1.2 V, VDS 0.25 V, slow_hot: 3.7 ohm at the current peak.
+* Q_mid is 2.4 pC per side at slow_hot (7.8 mW), 2.9 pC at typ.
+* The kit adds its gate resistance (rgo) once per instance, so a single 300-finger
+* instance puts 35 ohm in front of 6 pF and the cascode cannot turn on within a cycle.
+* The units follow the drawn PCells, and m divides that resistance as the layout does.
+XMcgp DP gc sp VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=30
+XMcgn DN gc sn VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=30
 
-* common-gate devices, 120 x 10 um, one shared gate node so its bypass carries common mode only
-* The hv device sets the knee: 3.3 ohm at VGS = VDD_PA - 0.2 V at typ (ron_typ 3993 ohm um),
-* 7.1 ohm at slow_hot (ron_slow_hot 8529 ohm um), where the slow corners lose their power.
-* Wider devices lower the knee but add source capacitance that the lv device must swing every
-* cycle: 1500 um gave 0.35 dB less Psat at typ, 2400 um 0.5 to 1.4 dB less with an ideal drive.
-XMcgp DP gc sp VSS sg13_hv_nmos w=1200u l=0.45u ng=120
-XMcgn DN gc sn VSS sg13_hv_nmos w=1200u l=0.45u ng=120
-
-* cascode gate to VDD_PA, 6 x 8.4 pF bypass, ten times the gate capacitance of both sides
+* cascode gate to VDD_PA, 12 x 8.4 pF bypass, about eight times the hv gate capacitance
+* of both sides; it carries only the even harmonics because both sides share the node
 XRc VDD_PA gc VSS rhigh w=1u l=3.3u
 XCg1 gc VSS cap_cmim w=75u l=75u
 XCg2 gc VSS cap_cmim w=75u l=75u
@@ -32,10 +29,16 @@ XCg3 gc VSS cap_cmim w=75u l=75u
 XCg4 gc VSS cap_cmim w=75u l=75u
 XCg5 gc VSS cap_cmim w=75u l=75u
 XCg6 gc VSS cap_cmim w=75u l=75u
+XCg7 gc VSS cap_cmim w=75u l=75u
+XCg8 gc VSS cap_cmim w=75u l=75u
+XCg9 gc VSS cap_cmim w=75u l=75u
+XCg10 gc VSS cap_cmim w=75u l=75u
+XCg11 gc VSS cap_cmim w=75u l=75u
+XCg12 gc VSS cap_cmim w=75u l=75u
 
 * wire loads
-XWgp gp VSS cparasitic c=30f
-XWgn gn VSS cparasitic c=30f
+XWgp GP VSS cparasitic c=30f
+XWgn GN VSS cparasitic c=30f
 XWsp sp VSS cparasitic c=40f
 XWsn sn VSS cparasitic c=40f
 XWdp DP VSS cparasitic c=80f

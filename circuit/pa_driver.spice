@@ -1,4 +1,4 @@
-* pa_driver: resistive-load differential driver
+* pa_driver: resistive-load differential driver into the interstage
 .subckt pa_driver INP INN OUTP OUTN VBN VBIN VDD VSS
 
 * input coupling, 5.4 pF, 12 ohm at 2.4 GHz
@@ -10,28 +10,25 @@ XRtp gp VBIN VSS rppd w=10u l=1.65u
 XRtn gn VBIN VSS rppd w=10u l=1.65u
 XCbin VBIN VSS cap_cmim w=75u l=75u
 
-* input pair, 120 x 5 um, 50 uA/um at 30 mA, gm/ID near 7 S/A (between the 10 and 5 S/A
-* points of sg13_lv_nmos_typ), so 5 dBm (0.4 V peak per side at the gates) switches it fully
-XMp OUTN gp tail VSS sg13_lv_nmos w=600u l=0.13u ng=120
-XMn OUTP gn tail VSS sg13_lv_nmos w=600u l=0.13u ng=120
+* input pair, 24 x 5 um
+* 5 dBm puts 0.4 V peak per side on the gates, which switches 14 mA fully.
+XMp OUTN gp tail VSS sg13_lv_nmos w=240u l=0.13u ng=48
+XMn OUTP gn tail VSS sg13_lv_nmos w=240u l=0.13u ng=48
 
-* tail, 560 units of the VBN device in pa_bias, about 60 mA
-* The gates of four power devices need 0.35 V peak per side, and the load pole sits near
-* 1.9 GHz, so the tail is set by swing rather than by gm.
-XMt tail VBN VSS VSS sg13_lv_nmos w=2800u l=0.26u ng=560
+* tail, TAILN units of the VBN device in pa_bias, about 14 mA at typ
+* The interstage input sits near the load resistance, where a switched tail gives
+* the most gate swing for its current.
+.param tailn=230
+XMt tail VBN VSS VSS sg13_lv_nmos w={tailn*5u} l=0.26u ng={tailn}
 
-* loads, three rppd units per side (19.6 ohm), the same unit as the tail reference string
-XRlp1 VDD OUTP VSS rppd w=10u l=2u
-XRlp2 VDD OUTP VSS rppd w=10u l=2u
-XRlp3 VDD OUTP VSS rppd w=10u l=2u
-XRln1 VDD OUTN VSS rppd w=10u l=2u
-XRln2 VDD OUTN VSS rppd w=10u l=2u
-XRln3 VDD OUTN VSS rppd w=10u l=2u
+* loads, one 85 ohm rppd per side, the unit length of the tail reference string
+XRlp VDD OUTP VSS rppd w=10u l=3u
+XRln VDD OUTN VSS rppd w=10u l=3u
 
 * wire loads
 XWgp gp VSS cparasitic c=30f
 XWgn gn VSS cparasitic c=30f
-XWt tail VSS cparasitic c=50f
-XWop OUTP VSS cparasitic c=60f
-XWon OUTN VSS cparasitic c=60f
+XWt tail VSS cparasitic c=30f
+XWop OUTP VSS cparasitic c=40f
+XWon OUTN VSS cparasitic c=40f
 .ends pa_driver

@@ -4,7 +4,9 @@
 * is split at its centre tap into two uncoupled halves, so each half couples with k/sqrt(2).
 
 .subckt pa_xfmr P1P P1N P2P P2N VDD_PA OUT VSS
-.param lp=2.4n ls=2.4n qw=8 f0=2.4g kw=0.6
+* 1.6 nH is 24 ohm at 2.4 GHz. Tuned, the primary would present about 2.25 times that (52 ohm)
+* at the network's efficiency limit. We load it a little lighter, about 64 ohm, for PAE at slow_hot.
+.param lp=1.6n ls=1.6n qw=8 f0=2.4g kw=0.6
 .param lh={lp/2} rh={6.2831853*f0*lh/qw} rs={6.2831853*f0*ls/qw} kh={kw/sqrt(2)}
 
 * T1, primary halves and secondary
@@ -27,21 +29,26 @@ R2s t2s sec {rs}
 K2a L2a L2s {kh}
 K2b L2b L2s {kh}
 
-* primary tuning
-* The 1.1 pF per drain goes to VSS rather than across the primary, so the same capacitors
-* also load the even-harmonic common mode at the drains (about 0.4 dB more Psat at typ).
-XCp1a P1P VSS cap_cmim w=27u l=27u
-XCp1b P1N VSS cap_cmim w=27u l=27u
-XCp2a P2P VSS cap_cmim w=27u l=27u
-XCp2b P2N VSS cap_cmim w=27u l=27u
+* primary tuning, 1.95 pF per drain
+* The capacitors go from each drain to VSS rather than across the primary, so they also set the
+* common-mode (second harmonic) impedance at the drains. The cell's own drain adds about 2 pF,
+* and together they make the primary real at 2.4 GHz.
+XCp1a P1P VSS cap_cmim w=36u l=36u
+XCp1b P1N VSS cap_cmim w=36u l=36u
+XCp2a P2P VSS cap_cmim w=36u l=36u
+XCp2b P2N VSS cap_cmim w=36u l=36u
 
-* series output capacitor, 0.89 pF
-* With lp, ls and Cp it sets about 100 ohm differential at each primary, the load that gave
-* the cells their most power at typ. No shunt capacitor is needed at this load.
-XCout sec OUT cap_cmim w=24.3u l=24.3u
+* series output capacitor, 1.95 pF
+XCout sec OUT cap_cmim w=36u l=36u
 
-* low-frequency loss at the port, 2 kohm, so |S22| and hence mu stay defined at 0.1 GHz
-XRlf OUT VSS VSS rppd w=1u l=7.7u
+* shunt output capacitor, 0.80 pF
+* With Cout it turns the 50 ohm load into about 38 ohm in series for the two secondaries,
+* which sets 64 ohm at each primary. The L-section has a Q of about 0.6.
+XCsh OUT VSS cap_cmim w=23u l=23u
+
+* low-frequency loss at the port, 4 kohm, so |S22| and hence mu stay defined at 0.1 GHz
+* It takes 1.2 % of the output power.
+XRlf OUT VSS VSS rppd w=1u l=15.4u
 
 * centre tap decoupling, 4 x 8.4 pF
 XCct1 VDD_PA VSS cap_cmim w=75u l=75u

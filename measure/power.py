@@ -77,6 +77,26 @@ def mean_over_window(t, y, f0, periods):
     return float(area / (times[-1] - times[0]))
 
 
+def value_at_peaks(t, reference, signal, f0, periods):
+    """Mean of signal at the maximum of reference in each of the last whole periods.
+
+    The records are resampled on the same grid as fundamental_amplitude, so a peak
+    between two time points is found to within a 256th of a period.
+    """
+    start = _window(t, f0, periods)
+    reference = _signal(t, reference)
+    signal = _signal(t, signal)
+    t = np.asarray(t, dtype=float)
+
+    count = _SAMPLES_PER_PERIOD
+    values = []
+    for period in range(int(periods)):
+        grid = start + (period + np.arange(count) / count) / f0
+        peak = int(np.argmax(np.interp(grid, t, reference)))
+        values.append(float(np.interp(grid[peak], t, signal)))
+    return float(np.mean(values))
+
+
 def dc_power_w(t, supplies, f0, periods):
     """Summed DC power of the supplies over the last whole periods, the mean of -v*i for each.
 

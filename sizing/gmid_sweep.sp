@@ -43,6 +43,16 @@ foreach vgs {vgs_list}
   wrdata gate.dat vgs_set cgg
   destroy all
 end
+
+* large-signal triode
+foreach vgs {large_gates}
+  alter vg dc=$vgs
+  dc vd {large_vds_start} {large_vds_stop} {large_vds_step}
+  let vgs_set = 0*i(vd) + $vgs
+  let id = -i(vd)
+  wrdata triode_large.dat vgs_set id
+  destroy all
+end
 .endc
 
 .end

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.power import (available_power_w, dc_power_w, fundamental_amplitude, noise_dbm_per_hz,
-                           fundamental_power_dbm, mean_over_window, pae_pct)
+                           fundamental_power_dbm, mean_over_window, pae_pct, value_at_peaks)
 from measure.spicedata import read_wrdata
 
 F0 = 2.4e9
@@ -143,3 +143,32 @@ def test_noise_density_in_dbm_per_hz():
 def test_noise_density_rejects_bad_input(density, r_load):
     with pytest.raises(ValueError):
         noise_dbm_per_hz(density, r_load)
+
+
+def test_value_at_peaks_follows_the_reference():
+    t = uneven_time()
+    gate = 0.55 + 0.6 * np.cos(OMEGA * t - 1.0)
+    drain = 1.35 - 0.9 * np.cos(OMEGA * t - 1.0) + 0.1 * np.cos(2 * OMEGA * t)
+    # the gate peaks at phase 1.0, where the drain is 1.35 - 0.9 + 0.1 cos(2.0)
+    expected = 1.35 - 0.9 + 0.1 * np.cos(2.0)
+    assert value_at_peaks(t, gate, drain, F0, 10) == pytest.approx(expected, abs=2e-3)
+
+    # a reference of the opposite sign picks the other end of the swing
+    assert value_at_peaks(t, -gate, drain, F0, 10) == pytest.approx(1.35 + 0.9 + 0.1 * np.cos(2.0), abs=2e-3)
+
+
+def test_value_at_peaks_uses_the_last_periods():
+    t = uneven_time()
+    gate = np.cos(OMEGA * t)
+    drain = np.where(t < 10 / F0, 2.0, 0.4) + 0 * t
+    assert value_at_peaks(t, gate, drain, F0, 8) == pytest.approx(0.4, abs=1e-9)
+
+
+def test_value_at_peaks_rejects_bad_records():
+    t = uneven_time()
+    with pytest.raises(ValueError):
+        value_at_peaks(t, np.cos(OMEGA * t)[:-1], np.cos(OMEGA * t), F0, 4)
+    with pytest.raises(ValueError):
+        value_at_peaks(t, np.cos(OMEGA * t), np.full(t.shape, np.nan), F0, 4)
+    with pytest.raises(ValueError):
+        value_at_peaks(t[:50], np.cos(OMEGA * t[:50]), np.cos(OMEGA * t[:50]), F0, 4)
