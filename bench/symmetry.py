@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Symmetry of the drawn cells: each half of pa_cell and pa_driver against the other."""
+
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.power import fundamental_amplitude  # noqa: E402
+from measure.spicedata import read_wrdata  # noqa: E402
+from measure.symmetry import worst_half_difference  # noqa: E402
+
+F0 = 2.4e9
+PERIODS = 4
+TIMEOUT = 600
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+# Quiescent points near those of the running amplifier
+VB_CELL = 0.55
+VBN_DRIVER = 0.54
+VBIN_DRIVER = 0.60
+GATE_SWING = 0.3
+INPUT_SWING = 0.4
+OUTPUT_HOLD = 0.45      # below VDD, the drop of the loads at the quiescent point
+
+CELL_DECK = """* pa_cell halves under a differential gate drive
+.include {header}
+.include {netlist}
+.options method=gear reltol=1e-4
+
+Vpa VDD_PA 0 {vdd_pa}
+Vdp DP 0 {vdd_pa}
+Vdn DN 0 {vdd_pa}
+Vinp INP 0 0
+Vinn INN 0 0
+Vgp GP 0 dc {vb} sin({vb} {swing} {f0})
+Vgn GN 0 dc {vb} sin({vb} {minus_swing} {f0})
+Xcell INP INN GP GN DP DN VDD_PA 0 pa_cell
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 1p {tstop}
+wrdata cell_tran.txt i(vdp) i(vdn)
+destroy all
+{ac_runs}
+.endc
+.end
+"""
+
+DRIVER_DECK = """* pa_driver halves under a differential input drive
+.include {header}
+.include {netlist}
+.options method=gear reltol=1e-4
+
+Vdd VDD 0 {vdd}
+Vbn VBN 0 {vbn}
+Vbin VBIN 0 {vbin}
+Vop OUTP 0 {vout}
+Von OUTN 0 {vout}
+Vinp INP 0 dc 0 sin(0 {swing} {f0})
+Vinn INN 0 dc 0 sin(0 {minus_swing} {f0})
+Xdriver INP INN OUTP OUTN VBN VBIN VDD 0 pa_driver
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 1p {tstop}
+wrdata driver_tran.txt i(vop) i(von)
+destroy all
+{ac_runs}
+.endc
+.end
+"""
+
+
+def ac_runs(sources, table):
+    """One 2.4 GHz ac run per source, each with only that source driven, the others at 0."""
+    lines = []
+    for driven in sources:
+        for source in sources:
+            lines.append(f"alter @{source}[acmag] = {1 if source == driven else 0}")
+        lines.append(f"ac lin 1 {F0:g} {F0:g}")
+        lines.append("set appendwrite")
+        lines.append(f"wrdata {table} i({driven})")
+        lines.append("unset appendwrite" if driven == sources[-1] else "")
+        lines.append("destroy all")
+    return "\n".join(line for line in lines if line)
+
+
+def run_deck(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
+                                capture_output=True, text=True, timeout=TIMEOUT)
+    except subprocess.TimeoutExpired:
+        raise RuntimeError(f"{name}: ngspice timed out after {TIMEOUT} s")
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or errors:
+        raise RuntimeError(f"{name}: ngspice failed: {errors[0] if errors else result.returncode}")
+
+
+def fundamentals(path, names):
+    table = read_wrdata(path, ["time"] + names)
+    return [abs(fundamental_amplitude(table["time"], table[name], F0, PERIODS)) for name in names]
+
+
+def capacitances(path, sources):
+    """Capacitance at each driven net, Im(Y) / omega, from the appended ac tables."""
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    values = []
+    for row in rows:
+        try:
+            numbers = [float(word) for word in row]
+        except ValueError:
+            continue
+        if len(numbers) != 3:
+            raise ValueError(f"{path}: expected frequency, real and imaginary, got {row}")
+        values.append(numbers)
+    if len(values) != len(sources):
+        raise ValueError(f"{path}: {len(values)} ac points for {len(sources)} nets")
+    # ngspice counts the current into the source's + terminal, so the net draws -i
+    return [-imag / (2 * math.pi * freq) for freq, _, imag in values]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vdd_pa = float(os.environ["SIGNOFF_VDD_PA"])
+    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    tstop = f"{(PERIODS + 4) / F0:.4g}"
+
+    cell_sources = ["vdp", "vdn", "vgp", "vgn"]
+    run_deck(folder, "cell", CELL_DECK.format(
+        header=header, netlist=netlist, vdd_pa=vdd_pa, vb=VB_CELL, swing=GATE_SWING,
+        minus_swing=-GATE_SWING, f0=F0, tstop=tstop, ac_runs=ac_runs(cell_sources, "cell_ac.txt")))
+    driver_sources = ["vop", "von", "vinp", "vinn"]
+    run_deck(folder, "driver", DRIVER_DECK.format(
+        header=header, netlist=netlist, vdd=vdd, vbn=VBN_DRIVER, vbin=VBIN_DRIVER,
+        vout=vdd - OUTPUT_HOLD, swing=INPUT_SWING, minus_swing=-INPUT_SWING, f0=F0,
+        tstop=tstop, ac_runs=ac_runs(driver_sources, "driver_ac.txt")))
+
+    cell_current = fundamentals(folder / "cell_tran.txt", ["i(vdp)", "i(vdn)"])
+    cell_cap = capacitances(folder / "cell_ac.txt", cell_sources)
+    driver_current = fundamentals(folder / "driver_tran.txt", ["i(vop)", "i(von)"])
+    driver_cap = capacitances(folder / "driver_ac.txt", driver_sources)
+    pairs = {
+        "cell_drain_current": cell_current,
+        "cell_drain_cap": cell_cap[0:2],
+        "cell_gate_cap": cell_cap[2:4],
+        "driver_drain_current": driver_current,
+        "driver_drain_cap": driver_cap[0:2],
+        "driver_input_cap": driver_cap[2:4],
+    }
+    for name, (first, second) in pairs.items():
+        scale, unit = (1e3, "ma") if "current" in name else (1e15, "ff")
+        print(f"{name}_p_{unit} = {scale * first:.4f}")
+        print(f"{name}_n_{unit} = {scale * second:.4f}")
+    worst, _ = worst_half_difference(pairs)
+    print(f"asymmetry_pct = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (KeyError, OSError, RuntimeError, ValueError) as error:
+        sys.exit(f"symmetry: {error}")
