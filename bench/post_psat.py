@@ -49,6 +49,7 @@ def main(folder):
     supplies = {"vdd": (table["v(vdd)"], table["i(vvdd)"]),
                 "vdd_pa": (table["v(vdd_pa)"], table["i(vvdd_pa)"])}
     p_dc = dc_power_w(t, supplies, F0, PERIODS)
+    p_vdd = dc_power_w(t, {"vdd": supplies["vdd"]}, F0, PERIODS)
     p_out = 1e-3 * 10 ** (pout_dbm / 10)
 
     quiet_t, (i_vdd, i_vdd_pa) = last(table, QUIET_END, ["i(vvdd)", "i(vvdd_pa)"])
@@ -65,7 +66,7 @@ def main(folder):
     # The common-source device is in triode at the current peak, so its current peaks
     # with its gate, and the stack voltage there is the knee.
     vds_lv = vds_hv = knee = -math.inf
-    gate_swing = math.inf
+    gate_swing = drain_swing = math.inf
     for cell in CELLS:
         for side, source in SIDES:
             gate = table[f"v(xdut.g{side}{cell})"]
@@ -75,10 +76,12 @@ def main(folder):
             vds_hv = max(vds_hv, float(np.max(drain[window] - middle[window])))
             knee = max(knee, value_at_peaks(t, gate, drain, F0, PERIODS))
             gate_swing = min(gate_swing, abs(fundamental_amplitude(t, gate, F0, PERIODS)))
+            drain_swing = min(drain_swing, abs(fundamental_amplitude(t, drain, F0, PERIODS)))
 
     print(f"pout_dbm = {pout_dbm:.4f}")
     print(f"pae_pct = {pae_pct(p_out, p_in, p_dc):.4f}")
     print(f"pdc_mw = {1e3 * p_dc:.4f}")
+    print(f"pdc_vdd_mw = {1e3 * p_vdd:.4f}")
     print(f"pin_avail_dbm = {10 * math.log10(p_in / 1e-3):.4f}")
     print(f"pout_drift_db = {drift_db:.4f}")
     print(f"iq_vdd_ma = {1e3 * iq_vdd:.4f}")
@@ -87,6 +90,7 @@ def main(folder):
     print(f"drv_swing_v = {drv_swing:.4f}")
     print(f"drv_min_v = {drv_min:.4f}")
     print(f"gate_swing_v = {gate_swing:.4f}")
+    print(f"drain_swing_v = {drain_swing:.4f}")
     print(f"knee_v = {knee:.4f}")
     print(f"vds_lv_max_v = {vds_lv:.4f}")
     print(f"vds_hv_max_v = {vds_hv:.4f}")

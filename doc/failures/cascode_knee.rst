@@ -18,3 +18,7 @@ A (the lv device then keeps the source node low), and a network retuned in large
 runs for about 100 ohm differential at each primary. Psat at typ went to 16.2 dBm. PAE is
 15 % at typ, and the slow corners stay short (9.6 dBm at slow_hot), because the hv device
 with its gate at 1.35 V runs out of current there. These rows are pending.
+
+Later finding. Most of the delay that this note blames on the source-node capacitance came from
+the kit's hv gate resistance, which the model counts once per instance (``hv_gate_resistance.rst``).
+With the cascode split into the units that the layout draws, 3 mm of hv is fast enough at 2.4 GHz.
