@@ -17,8 +17,12 @@ gmid: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-psat sparam bias noise junctions network: $(STAMP)
+psat sparam bias noise network: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ
+
+# The bench probes devices by their schematic names, which extraction renumbers.
+junctions: $(STAMP)
+	signoff sim $(CONFIG) $@ --corner typ --schematic
 
 signoff: $(STAMP) gmid
 	signoff run $(CONFIG)

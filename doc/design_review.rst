@@ -112,3 +112,70 @@ Second review
        (10 %), against the 39 % of the case.
      - ``pae_supply_cross``, PAE at slow_hot at all four supply combinations. Not met
        (2.91 to 11.19 %), because the output stage fails at slow_hot as in the pae row. Pending.
+
+Review of the second cut
+------------------------
+
+The power stage was planned again after the first circuit (class AB, a stack replica for VB, the
+interstage, a lighter network and a narrower common-source device), and one independent review
+worked the slow corners through that plan by hand. Its cases, with two more from the results of
+the first circuit, are below. Figures are from the sign-off run that the README's results name,
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - 1
+     - The charge of the node between the devices costs Q_mid f VDD_PA, 31 to 38 mW in all,
+       not the 20 mW budgeted, so PAE at slow_hot falls to 19 to 21 %.
+     - serious
+     - ``make gmid`` writes the charge sweep (``qmid_CORNER.csv``): 2.4 pC per side for 3 mm of
+       hv at slow_hot, 7.8 mW per side, cited in ``pa_cell``. The load was raised to about
+       64 ohm after two recorded attempts at 52 ohm missed PAE at slow_hot
+       (``doc/failures/pae_slow_hot_1.rst``, ``pae_slow_hot_2.rst``).
+     - pae at slow_hot and slow_cold. Met (see the results table).
+   * - 2
+     - A resistive pull-up on 1.08 V cannot give a class-AB gate swing, so Psat at slow_hot is
+       about 15.2 dBm.
+     - serious
+     - ``pa_tank``, a centre-tapped 9 nH inductor (Q 8) at each cell's gates, with the cell's
+       0.33 pF coupling capacitors as the series element. The driver swings about 0.4 V per
+       side and takes 16.6 mW at typ. The psat bench prints ``drv_min_v`` and
+       ``gate_swing_v``.
+     - psat and pae at slow_hot and slow_cold. Met. The gates swing 0.55 V at slow_hot.
+   * - 3
+     - Sized from saturation data, 2.5 mm of hv is 3.0 ohm in triode at the current peak and the
+       knee reaches 0.45 V at slow_hot.
+     - serious
+     - ``make gmid`` writes large-signal triode tables (``ron_large_CORNER.csv``): hv
+       Ron*W = 11110 ohm um at VGS 1.2 V and VDS 0.25 V at slow_hot, 3.7 ohm for the 3 mm per
+       side that ``pa_cell`` uses. The psat bench prints ``knee_v``, the drain voltage at the
+       gate's peak, where the common-source device carries its peak current.
+     - psat at slow_hot. Met. ``knee_v`` is 0.37 V at slow_hot.
+   * - 4
+     - Leaving out one via of a drain strap's array keeps the net connected, so LVS still
+       matches and the planted fault is not caught.
+     - minor
+     - The fault ``drain_via`` leaves out the whole via stack of one drain strap.
+     - The ``drain_via`` fault in ``signoff/pa_core.toml``.
+   * - 5
+     - The psat transient drove for 14 ns, far shorter than the bias feeds' and the cascode
+       gate's time constants, so a slow shift under drive would not show.
+     - minor
+     - The standard run now drives for 28 ns. A run with 598 ns of drive moved Psat by at most
+       0.04 dB and PAE by at most 0.11 point (``doc/steady_state.rst``).
+     - The recorded long run, at typ and slow_hot.
+   * - 6
+     - The common-source device reached 1.78 V drain-source at fast_cold, above the lv device's
+       operating voltage.
+     - serious
+     - Rows ``lv_stress`` (1.2 V) and ``hv_stress`` (3.3 V) on the psat bench's peak
+       drain-source voltages, from the operating voltages of the two oxides (SG13G2 Process
+       Specification, section 1). In class AB the middle node stays under 0.93 V.
+     - lv_stress and hv_stress at every corner. Met.
