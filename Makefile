@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions network signoff clean
+.PHONY: setup gmid test psat sparam bias noise junctions network signoff layout extract lvs-klayout layout-png clean
 
 setup: $(STAMP)
 
@@ -24,8 +24,36 @@ psat sparam bias noise network: $(STAMP)
 junctions: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ --schematic
 
-signoff: $(STAMP) gmid
+signoff: $(STAMP) gmid extract
+	signoff run signoff/pa_core.toml
 	signoff run $(CONFIG)
+
+# Drawn core: needs the Python with KLayout's module and gdstk ($PYTHON_EXE here)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+LAYOUT_STAMP := build/.layout-setup
+
+$(LAYOUT_STAMP): layout/requirements.txt
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
+	@mkdir -p build && touch $@
+
+layout: $(LAYOUT_STAMP)
+	$(LAYOUT_PYTHON) layout/pa_core.py
+
+# Magic's extraction, with its single fingers merged so that the power benches run in minutes
+extract: layout
+	signoff extract signoff/pa_core.toml pa_cell pa_driver
+	@mkdir -p build/merged
+	for cell in pa_cell pa_driver; do \
+	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
+# KLayout's device extraction of the drawn cells, compared with their schematics by netgen
+lvs-klayout: layout
+	LAYOUT_PYTHON=$(LAYOUT_PYTHON) $(PYTHON) layout/lvs_klayout.py
+
+layout-png: layout
+	klayout -zz -rd root=$(CURDIR) -r layout/pa_png.py
 
 clean:
 	rm -rf build

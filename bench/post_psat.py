@@ -34,7 +34,7 @@ def main(folder):
              "v(xdut.drv_p)", "v(xdut.drv_n)"]
     for cell in CELLS:
         for side, source in SIDES:
-            names += [f"v(xdut.g{side}{cell})", f"v(xdut.d{side}{cell})", f"v(xdut.xcell{cell}.{source})"]
+            names += [f"v(xdut.g{side}{cell})", f"v(xdut.d{side}{cell}_c)", f"v(xdut.xcell{cell}.{source})"]
     table = read_wrdata(os.path.join(folder, "psat_tran.txt"), names)
     t = table["time"]
 
@@ -70,7 +70,7 @@ def main(folder):
     for cell in CELLS:
         for side, source in SIDES:
             gate = table[f"v(xdut.g{side}{cell})"]
-            drain = table[f"v(xdut.d{side}{cell})"]
+            drain = table[f"v(xdut.d{side}{cell}_c)"]
             middle = table[f"v(xdut.xcell{cell}.{source})"]
             vds_lv = max(vds_lv, float(np.max(middle[window])))
             vds_hv = max(vds_hv, float(np.max(drain[window] - middle[window])))

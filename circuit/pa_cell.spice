@@ -35,13 +35,4 @@ XCg9 gc VSS cap_cmim w=75u l=75u
 XCg10 gc VSS cap_cmim w=75u l=75u
 XCg11 gc VSS cap_cmim w=75u l=75u
 XCg12 gc VSS cap_cmim w=75u l=75u
-
-* wire loads
-XWgp GP VSS cparasitic c=30f
-XWgn GN VSS cparasitic c=30f
-XWsp sp VSS cparasitic c=40f
-XWsn sn VSS cparasitic c=40f
-XWdp DP VSS cparasitic c=80f
-XWdn DN VSS cparasitic c=80f
-XWgc gc VSS cparasitic c=50f
 .ends pa_cell

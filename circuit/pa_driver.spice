@@ -15,20 +15,12 @@ XCbin VBIN VSS cap_cmim w=75u l=75u
 XMp OUTN gp tail VSS sg13_lv_nmos w=240u l=0.13u ng=48
 XMn OUTP gn tail VSS sg13_lv_nmos w=240u l=0.13u ng=48
 
-* tail, TAILN units of the VBN device in pa_bias, about 14 mA at typ
+* tail, 230 units of the VBN device in pa_bias, about 14 mA at typ
 * The interstage input sits near the load resistance, where a switched tail gives
 * the most gate swing for its current.
-.param tailn=230
-XMt tail VBN VSS VSS sg13_lv_nmos w={tailn*5u} l=0.26u ng={tailn}
+XMt tail VBN VSS VSS sg13_lv_nmos w=1150u l=0.26u ng=230
 
-* loads, one 85 ohm rppd per side, the unit length of the tail reference string
+* loads, one 85 ohm rppd per side, the width and sheet of the tail reference string
 XRlp VDD OUTP VSS rppd w=10u l=3u
 XRln VDD OUTN VSS rppd w=10u l=3u
-
-* wire loads
-XWgp gp VSS cparasitic c=30f
-XWgn gn VSS cparasitic c=30f
-XWt tail VSS cparasitic c=30f
-XWop OUTP VSS cparasitic c=40f
-XWon OUTN VSS cparasitic c=40f
 .ends pa_driver
