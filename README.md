@@ -1,66 +1,135 @@
 # Jabex
 
-Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2. A resistive-load differential driver feeds two cascode push-pull power cells, and a distributed active transformer (DAT) combines them: each cell drives the primary of its own 1:1 transformer, and the two secondaries are wired in series into the single-ended 50 ohm load, so the combiner is also the balun. Each cell takes its drain supply at the centre tap of its primary, which is a virtual ground for the signal. A constant-gm bias with start-up and an enable sets every operating point.
+Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2. A resistive-load differential driver feeds two cascode push-pull power cells through an interstage inductor at each cell's gates, and a distributed active transformer (DAT) combines the cells: each cell drives the primary of its own 1:1 transformer, and the two secondaries are wired in series into the single-ended 50 ohm load, so the combiner is also the balun. Each cell takes its drain supply at the centre tap of its primary, which is a virtual ground for the signal. A constant-gm bias with start-up and an enable sets every operating point.
 
 ```
-              VDD (1.08 to 1.32 V)                     VDD_PA (1.35 to 1.65 V), at the centre taps
-                  |                                      |
+              VDD (1.08 to 1.32 V)                          VDD_PA (1.35 to 1.65 V), at the centre taps
+                  |                                           |
 RFIN_P --+                      +--[pa_cell A]-- DPA/DNA --[ T1 primary ]   T1 sec     T2 sec
-         +--[pa_driver]-- DRV --+                                       VSS--(  )--+--(  )--[Cout]-- RFOUT
+         +--[pa_driver]-- DRV --+     |                                 VSS--(  )--+--(  )--[Cout]-- RFOUT
 RFIN_N --+                      +--[pa_cell B]-- DPB/DNB --[ T2 primary ]   \________ pa_xfmr ________/
-                  |                  |
+                  |                   |  gates
+                  |            [pa_tank A, B]  centre tap at VB
 EN ------------[pa_bias]-- VBN, VBIN (driver tail and input), VB (common-source gates)
 ```
 
-Everything here is transistor level on the kit's devices. The transformers are the only ideal elements, because the kit has no inductor model.
+Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell and the driver are drawn (`layout/pa_core.py`), and every bench simulates their extraction.
 
 ## Results
 
-Figures come from `signoff run signoff/jabex.toml`, the run that CI repeats, on the schematics with estimated wire loads (no block is drawn yet). Each row shows its worst corner. The full table is written to `build/signoff/jabex/spec/values.csv` by every run.
+The figures below come from one run of `.ci/run` on a clean clone, the run that CI repeats: `signoff run signoff/jabex.toml` and `signoff run signoff/pa_core.toml`. The rows of `jabex.toml` simulate the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its fingers merged, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. Each row shows its worst corner. Every run writes the full table to `build/signoff/jabex/spec/values.csv`.
 
-| Row | Limit | Worst figure | Where | Status |
+| Row | Limit | Worst figure | Where | From | Status |
+|---|---|---|---|---|---|
+| function_typ | Psat at least 16 dBm, typical | 18.79 dBm | typ | extraction | met |
+| psat | Psat at least 16 dBm | 16.30 dBm | slow_hot | extraction | met |
+| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.74 dBm | typ, sample 1 | extraction | met |
+| pae | PAE at least 22 % | 25.22 % | slow_hot | extraction | met |
+| pae_stretch | PAE at least 35 %, typical (stretch) | 32.44 % | typ | extraction | missed, gates nothing |
+| gain | small-signal gain at least 15 dB | 17.54 dB | slow_cold | extraction | met |
+| gain_p1db | gain at 1 dB compression at least 10 dB | | | model | not built, pending |
+| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | | | model | not built, pending |
+| pdc | DC power at most 400 mW, typical | 278.16 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
+| stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0135 | slow_hot, at 10 GHz | extraction | met |
+| bias_settle | bias within 5 % 2 us after EN | 0.00012 % | slow_cold | extraction | met |
+| model_agreement | model against transistors within 0.5 dB | | | model | not built, pending |
+| core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
+
+The project adds rows of its own, all met:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| bias_running | VB in the running operating point at least 0.3 V | 0.520 V | fast_cold |
+| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 25.22 % | VDD 1.08 V, VDD_PA 1.35 V |
+| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.046 V | fast_cold |
+| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.342 V | fast_cold |
+
+The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). Only the model's three rows are open, with the model itself and its two planted faults, and `signoff/pending` lists them. In the same run `pa_core.toml` signs off (SIGNOFF PASS): DRC and LVS of both cells, the symmetry row, and the planted fault `drain_via`, which LVS catches. `make lvs-klayout` matched both cells. The whole of `.ci/run` took 9 minutes on 8 cores.
+
+### Budget against measured
+
+| Quantity | Budget, typ | Measured, typ | Budget, slow_hot | Measured, slow_hot |
 |---|---|---|---|---|
-| function_typ | Psat at least 16 dBm, typical | 16.20 dBm | typ | met |
-| psat | Psat at least 16 dBm | 9.62 dBm | slow_hot | pending |
-| psat_mismatch | Psat at least 16 dBm, 10 samples | 16.10 dBm | typ, sample 1 | met |
-| pae | PAE at least 22 % | 2.91 % | slow_hot | pending |
-| pae_stretch | PAE at least 35 %, typical (stretch) | 15.15 % | typ | missed, gates nothing |
-| gain | small-signal gain at least 15 dB | 5.92 dB | slow_hot | pending |
-| gain_p1db | gain at 1 dB compression at least 10 dB | | model | not built |
-| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | | model | not built |
-| pdc | DC power at most 400 mW, typical | 316.98 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | met |
-| stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.041 | fast_cold, at 0.1 GHz | met |
-| bias_settle | bias within 5 % 2 us after EN | 0.0006 % | slow_hot | met |
-| model_agreement | model against transistors within 0.5 dB | | model | not built |
-| core_symmetry | halves of the drawn cell within 2 % | | layout | not built |
+| Output power at 5 dBm drive | 18 dBm | 18.79 dBm | 16.5 dBm | 16.30 dBm |
+| Network efficiency, primaries to load | 64 % | 64.2 % | 64 % | 64.7 % |
+| Load at each primary, differential | 50 to 55 ohm | 65.8 ohm | 50 to 55 ohm | 62.4 ohm |
+| Drain swing, peak per side | 1.15 V | 1.40 V | 0.95 V | 1.02 V |
+| Knee, drain voltage at the current peak | | 0.23 V | 0.35 V | 0.42 V |
+| Quiescent current per common-source device | 5 to 8 mA | 8.9 mA | 5 to 8 mA | 10.3 mA |
+| Strap resistance per side, drain and source | 0.3 ohm | 0.21 ohm | 0.4 ohm | 0.28 ohm |
+| Drain DC power (VDD_PA), with the node loss | 210 mW | 206 mW | 166 mW | 143 mW |
+| Driver DC power | 17 mW | 16.5 mW | 15 mW | 12.7 mW |
+| Bias DC power | 2 mW | 0.7 mW | 2 mW | 0.6 mW |
+| Total DC power | 229 mW | 223 mW | 183 mW | 157 mW |
+| PAE at Psat | 25.5 % | 32.4 % | 22.7 % | 25.2 % |
+| Small-signal gain | 20 dB | 19.2 dB | 17 dB | 17.7 dB |
+| Least mu, 0.1 to 10 GHz | 1.05 | 1.017 | 1.05 | 1.014 |
+| Bias error 2 us after EN | under 1 % | 0.00005 % | under 1 % | 0.00006 % |
 
-The project adds two rows of its own: `bias_running` (VB in the running operating point at least 0.3 V, met, worst 0.66 V at fast_cold) and `pae_supply_cross` (PAE at slow_hot with the supplies at opposite ends of their ranges, pending, worst 2.91 %).
+Everything but the network comes from the psat, sparam and bias runs of the results above (the driver's power is `pdc_vdd_mw` less the bias's 0.57 to 0.60 mA, from an operating point of `pa_bias` alone). The network figures come from `make network` at typ and from the same bench at slow_hot, and the strap figures from `make layout`. The load was raised from the budget's 52 ohm after two recorded attempts (see the combiner below). With the lighter load the drains swing further at typ and draw less current, so both PAE figures beat the budget. The knee at slow_hot is 0.07 V over the budget. The sizing tables give 3.7 ohm of hv and 1.6 ohm of lv there, and the straps add 0.28 ohm, against the budget's 4.5 ohm for the whole stack. The least mu sits at 10 GHz, the top of the sweep, at every corner.
 
-At typ the amplifier delivers 16.2 dBm for 254 mW, with 23.7 dB of small-signal gain. The slow corners fall well short of the output power, and `signoff/pending` gives every unmet row with its figure and reason. The output stage is the limit. Its cascode gate sits at VDD_PA, so at 1.35 V and in the slow process the thick-oxide device cannot carry the current that the load needs, and widening it costs more at 2.4 GHz than it gains (`doc/failures/cascode_knee.rst`). Note also that the common-source device peaks at 1.78 V drain-source at fast_cold (1.20 V at typ), which is above the 1.32 V that the cascode should hold it under. This is listed in `signoff/pending` but is not a row yet.
+## How it works
 
-### Gain against the budget
+### Power cells
 
-| Corner | Budget | Measured (sparam) |
-|---|---|---|
-| typ | 20 dB | 23.71 dB |
-| slow_hot | 17.5 dB | 5.92 dB |
-| fast_cold | | 28.34 dB |
-| slow_cold | | 22.45 dB |
+Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 9 mA (36 mA on VDD_PA for all four at typ), a tenth of its peak.
 
-The budget assumed a common-source device in saturation at the quiescent point. At slow_hot the constant-gm bias raises VB while the cascode weakens, so the common-source device sits in triode and its gm halves.
+The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.23 V at typ and 0.42 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
+
+The kit's hv model adds its 35 ohm gate resistance once per instance. The cascode is therefore written as the 30 units of 100 um that the layout draws (`m=30`). As one 300-finger instance the cascode could not turn on within a cycle (11.6 dBm at typ with an ideal gate drive), and the first circuit, drawn as one instance too, had the same trap (`doc/failures/hv_gate_resistance.rst`).
+
+### Interstage
+
+The cells' gates are resonated by `pa_tank`, a centre-tapped 9 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap. With the cell's 0.33 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance.
+
+The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver takes 16.5 mW at typ (a 230-unit tail, about 14 mA) and the gates swing 0.55 V at typ and 0.53 V at slow_hot. The driver's outputs swing 0.48 V peak per side at typ and come within 0.15 V of ground at their minimum, which is the headroom of a resistive pull-up on 1.08 V (`doc/failures/driver_headroom.rst`).
+
+### Combiner
+
+Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.95 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.95 pF series capacitor with a 0.80 pF shunt capacitor at RFOUT sets the load: 65.8 ohm differential at each primary at typ, 62.4 ohm with the wcs capacitors and 69.7 ohm with bcs (`make network`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
+
+The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3, because at its optimum load of 52 ohm and without the loss resistor the same network reached 65.8 %, and loading it lighter than that optimum takes the rest.
+
+### Bias
+
+A constant-gm core with an `rppd` resistor and a start-up sets the reference current. VB comes from a 1/60 replica of one side of a cell, an lv finger pair under an hv unit with its gate at VDD_PA, fed with 14 core currents and with the lv gate tied to the top of the stack. The quiescent point that it sets is then one that the cascode can carry, and it fits under VDD at slow_cold. VBN sets the driver tail as Vgs/R from a string of `rppd` of the driver load's width, so the load's DC drop holds over the corners, and VBIN is one diode-connected finger of the input pair. EN low pulls every output to VSS.
+
+### Drawn core
+
+`layout/pa_core.py` draws `pa_cell` and `pa_driver` from the kit's PCells with gdstk. Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 401 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
+
+| Cell | Picture |
+|---|---|
+| pa_cell | ![pa_cell](doc/pa_cell_layout.png) |
+| pa_driver | ![pa_driver](doc/pa_driver_layout.png) |
+
+The pictures are made by `make layout-png` from the GDS that `make layout` writes.
+
+The extraction that signoff simulates is capacitance only, so the script also computes the resistance of every drain, source and supply strap and its via stack from the kit's sheet and via resistances (SG13G2 Process Specification, sections 2.13 and 2.14) and writes it as the kit's `Rparasitic` wire resistors into `circuit/pa_straps.spice`, a generated file that `jabex_pa` places between the drawn cells and the transformer and ground. Magic's resistance extraction stays off, so the straps are counted once.
+
+| Path | Resistance at 27 C (ohm) |
+|---|---|
+| pa_cell drain, DP | 0.153 |
+| pa_cell drain, DN | 0.149 |
+| pa_cell source, VSS | 0.055 |
+| pa_cell drain and source, per side | 0.208 (0.28 at 125 C) |
+| pa_driver VSS | 0.182 |
+| pa_driver VDD | 0.132 |
+
+Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the parallel fingers of Magic's extraction into instances of ten, the size of the drawn cascode unit, with their junction areas summed on each node, and keeps every capacitor. `signoff/jabex.toml` names that netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list.
+The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 
-On a fresh machine two commands do all of the set-up. The first runs the main job, the psat bench at the typical corner (with its mismatch samples and DC power points). The second runs the tests of the measurement code.
+On a fresh machine two commands do all of the set-up. The first runs the main job, the psat bench at the typical corner (with its mismatch samples and DC power points), on the drawn core's extraction. The second runs the tests of the measurement code.
 
 ```
-make psat
+make layout extract psat
 make test
 ```
 
-Other targets: `make gmid` writes the gm/ID tables under `build/gmid/`, `make sparam`, `make bias`, `make noise` and `make junctions` run the other benches at typ, and `make signoff` runs the whole sign-off. CI (`.ci/run`) runs the tests, builds the tables, runs the noise and junction benches, and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network` and `make junctions` run the other benches at typ, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction, runs the KLayout LVS, the noise, junction and network benches, and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Ports
 
@@ -77,24 +146,27 @@ Other targets: `make gmid` writes the gm/ID tables under `build/gmid/`, `make sp
 
 | Path | Contents |
 |---|---|
-| `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_bias`, `pa_xfmr`) and the top level `jabex_pa` |
-| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `junctions`) and the scripts that turn their tables into figures |
-| `measure/` | Measurement code: ngspice tables, fundamental power, PAE, mixed-mode S-parameters, mu, settling |
-| `sizing/` | `gmid.py`, the gm/ID and on-resistance sweeps behind the device sizes |
-| `signoff/` | The locked limits, the project's configuration and the pending list |
-| `tests/` | pytest tests of `measure/`, with their inputs in `tests/cases/` |
-| `doc/` | Design notes, the design review table and the design failure notes |
+| `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
+| `layout/` | The layout script, its pictures, the finger merge of the extraction and the KLayout LVS flow |
+| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`), the symmetry command bench, and the scripts that turn their tables into figures |
+| `measure/` | Measurement code: ngspice tables, fundamental power, PAE, values at a waveform's peaks, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences |
+| `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
+| `signoff/` | The locked limits, the project's two configurations and the pending list |
+| `tests/` | pytest tests of `measure/` and of the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design notes (steady state, crossings), the design review table, the design failure notes and the layout pictures |
 
 ## Benches
 
-Every bench drives the whole `jabex_pa` from a 100 ohm differential source and loads RFOUT with 50 ohm, with the supplies taken from the corner.
+Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 ohm differential source and loads RFOUT with 50 ohm, with the supplies taken from the corner.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| psat | transient with 5 dBm available from 2 ns to 16 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v` and `drv_swing_v` (driver output common mode and differential fundamental), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db` |
+| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db` |
 | sparam | `.sp` at the operating point, 0.1 to 10 GHz, three 50 ohm ports converted to a differential input and a single-ended output | `gain_db` at 2.4 GHz, `mu_min` (the lesser of mu and mu') and `mu_min_ghz` |
 | bias | operating point with EN high, then EN rising at 1 us with a 1 ns edge through 1 kohm | `settle_error_pct` (worst of VB, VBN and VBIN at 2 us after EN and at the end, against the operating point), `vb_v`, `vbn_v`, `vbin_v` |
+| network | AC of `pa_xfmr` alone, the four drains driven in phase | `eff_pct` (primaries to the load), `eff_limit_pct`, the impedance at each primary and its parallel resistance and tuning capacitance |
+| symmetry | command on the extraction of `pa_cell` and `pa_driver` | `asymmetry_pct`: the largest difference between the halves in drain current under a differential drive and in the capacitance of the drain and gate (input) nets |
 | noise | `.noise` at the operating point | `out_noise_nv_rthz` and `out_noise_dbm_hz` at RFOUT, an estimate only |
-| junctions | operating point | source and drain areas that the kit computes for the main devices |
+| junctions | operating point, on the schematic | source and drain areas that the kit computes for the main devices |
 
 The psat script fails the run if the output power still moves by more than 0.1 dB between the last two windows of 12 periods. The bias script fails it if the operating point is not the running state (any bias output below 0.25 V).
