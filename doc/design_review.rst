@@ -1,9 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before the circuits existed. The table keeps each failing case
-that held, how severe it is, what was done about it, and the test or run that covers it. The
-figures are from ``signoff run signoff/jabex.toml`` on the schematics, the run that CI repeats.
+The plan was reviewed before the circuits existed, and again after the first circuit and for
+the second cut. Each table keeps the failing cases that held, how severe each is, what was done
+about it, and the test or run that covers it. Where it stands is taken from one run of
+``.ci/run`` on a clean clone (``signoff run`` on ``signoff/jabex.toml`` and
+``signoff/pa_core.toml``), on the drawn core's extraction, the run that the README's results
+name, unless a row says otherwise.
 
 First review
 ------------
@@ -21,43 +24,42 @@ First review
      - A 600 um cascode cannot carry the 90 mA peak inside a 0.35 V knee, so Psat falls to
        13 to 16 dBm at the slow corners.
      - serious
-     - The triode columns of the gm/ID tables (``make gmid``) are cited in ``pa_cell``. In
-       simulation the hv device was the limit in a different way: wider devices lowered the
-       static knee but added source capacitance that cost more at 2.4 GHz than they gained
-       (see ``doc/failures/cascode_knee.rst``). The cell uses 1.2 mm lv and 1.2 mm hv per side.
-     - psat and pae at slow_hot and slow_cold. Not met: 9.62 dBm and 2.91 % at slow_hot,
-       12.89 dBm and 9.89 % at slow_cold. Pending.
+     - The stack is sized from large-signal triode data (``make gmid``): 0.6 mm lv under
+       3 mm hv per side, about 5.3 ohm at slow_hot. The cascode is split into the 30 units
+       that the layout draws, because the kit's hv gate resistance counts once per instance
+       (``doc/failures/hv_gate_resistance.rst``).
+     - psat and pae at slow_hot and slow_cold. Met: 16.30 dBm and 25.22 % at slow_hot,
+       17.68 dBm and 32.26 % at slow_cold.
    * - 2
      - The gain budget used the wrong output formula and only the gate-area capacitance, so
        slow_hot gain was about 14 dB.
      - serious
-     - Real gate and Miller capacitance counted in the driver sizing. The README compares
-       budget and measured gain at each corner.
-     - gain at every corner. Met at typ (23.71 dB), fast_cold (28.34 dB) and slow_cold
-       (22.45 dB). Not met at slow_hot (5.92 dB), where the common-source device sits in
-       triode. Pending.
+     - The gates are resonated by ``pa_tank``, so the driver sees a real load. The README
+       compares budget and measured gain at typ and slow_hot.
+     - gain at every corner. Met, least 17.54 dB at slow_cold (17.66 dB at slow_hot).
    * - 3
      - At 0.1 GHz the output sees only Cout and two nearly shorted windings, so mu cannot
        exceed 1.001 at fast_cold.
      - serious
-     - A 2 kohm ``rppd`` from RFOUT to VSS in ``pa_xfmr``.
-     - stability at fast_cold. Met: 1.041, least at 0.1 GHz.
+     - An ``rppd`` from RFOUT to VSS in ``pa_xfmr``, now 4 kohm (it was 2 kohm), which still
+       bounds mu well above 1 at 0.1 GHz and takes 1.2 % of the output power.
+     - stability at every corner. Met, least 1.0135 at slow_hot, at 10 GHz.
    * - 4
      - A driver tail taken from the constant-gm current rises at 125 C and leaves the pair no
        headroom at 1.08 V.
      - serious
-     - The tail is Vgs/R from a string of the load's own ``rppd`` unit. The psat bench prints
-       the driver output common mode and swing.
-     - psat at slow_hot and slow_cold, with ``drv_cm_v`` and ``drv_swing_v``. The common mode
-       is 0.60 V at typ and 0.49 to 0.51 V at the slow corners. psat not met there, pending.
+     - The tail is Vgs/R from a string of ``rppd`` of the driver load's width. The psat bench
+       prints the driver output common mode, swing and minimum.
+     - psat at slow_hot and slow_cold. Met. The driver's outputs stay 0.10 V or more above
+       ground at every corner (``drv_min_v``, least at slow_cold).
    * - 5
      - A 1:1 network with k = 0.6 and Q = 8 reaches 66 % only near 92 ohm, and PAE at
        slow_hot came out at 21.4 %.
      - serious
-     - The load was chosen in simulation. The network presents about 100 ohm differential,
-       where the 1:1 network needs no shunt output capacitor and is near its 66 % limit.
-     - pae at slow_hot. Not met (2.91 %), pending. The model that prints the network
-       efficiency is not built yet.
+     - 1.6 nH windings put the network's optimum at 52 ohm. The load is about 64 ohm, after
+       two recorded attempts at 52 ohm missed PAE at slow_hot. The network bench prints the
+       efficiency against the limit x/(1+sqrt(1+x))^2.
+     - pae at slow_hot. Met (25.22 %). ``make network``: 64.2 % against a limit of 66.1 %.
    * - 6
      - A model that drives the cells with a sinusoid misses the driver's third harmonic.
      - minor
@@ -66,13 +68,15 @@ First review
    * - 7
      - slow_cold limits power too, because the hv threshold is highest there.
      - minor
-     - slow_cold is simulated as a power corner.
-     - psat at slow_cold: 12.89 dBm, not met, pending. psat_spread: model not built, pending.
+     - slow_cold is simulated as a power corner, and the stage stays knee-limited there
+       (``knee_v`` 0.22 V).
+     - psat at slow_cold: 17.68 dBm, met. psat_spread: model not built, pending.
    * - 8
      - The CI estimate left out the pdc points, the model's own runs and the faults.
      - minor
-     - The whole sign-off run takes about 30 s on 8 cores without the model and faults.
-     - The CI log's run time.
+     - The power benches simulate the extraction with its fingers merged (``make extract``),
+       because Magic's 840 single fingers made one psat run take longer than 15 minutes.
+     - The CI log: the whole of ``.ci/run`` took 9 minutes on 8 cores, without the model.
 
 Second review
 -------------
@@ -93,25 +97,26 @@ Second review
      - The bias bench compares against the operating point with EN high, counts the error at
        the end of the record as well, and refuses an operating point with any output below
        0.25 V. The row ``bias_running`` (VB at least 0.3 V) was added. With the start-up
-       device's gate tied to VSS in a scratch copy, ``signoff sim ... bias`` gave 100.09 % at
-       slow_cold and 100.03 % at typ.
-     - bias_settle and bias_running at every corner. Met. The planted fault startup_open is
-       not built yet, pending.
+       device's gate tied to VSS in a scratch copy of the first circuit, ``signoff sim ...
+       bias`` gave 100.09 % at slow_cold and 100.03 % at typ.
+     - bias_settle and bias_running at every corner. Met (0.00012 % and 0.520 V at worst).
+       The planted fault startup_open is not built yet, pending.
    * - 2
      - Capacitance-only extraction hides strap and via resistance, which would take PAE at
        slow_hot under 22 %.
      - serious
-     - Not built yet. The layout script must add strap, via and bus resistance from the
-       kit's sheet and via values to the extracted netlist, within the 3.5 ohm stack budget.
-     - Pending as ``layout_metal_resistance``.
+     - The layout script computes every drain, source and supply strap of the drawn cells from
+       the kit's sheet and via values and writes them as ``Rparasitic`` into
+       ``circuit/pa_straps.spice``, which ``jabex_pa`` places between the drawn cells and the
+       transformer and ground: 0.208 ohm per side at 27 C. Magic's resistance extraction stays
+       off.
+     - pae at slow_hot on the extraction with the straps. Met (25.22 %).
    * - 3
      - A tail of (VDD - Vgs)/R grows with VDD, so PAE fails at high VDD with low VDD_PA.
      - serious
-     - Already handled: the tail reference is Vgs/R and does not follow VDD. From 1.08 to
-       1.32 V at slow_hot with VDD_PA at 1.35 V the driver current rose from 55.8 to 61.4 mA
-       (10 %), against the 39 % of the case.
-     - ``pae_supply_cross``, PAE at slow_hot at all four supply combinations. Not met
-       (2.91 to 11.19 %), because the output stage fails at slow_hot as in the pae row. Pending.
+     - The tail reference is Vgs/R and does not follow VDD.
+     - ``pae_supply_cross``, PAE at slow_hot at all four supply combinations. Met, 25.22 %
+       to 28.95 %.
 
 Review of the second cut
 ------------------------
@@ -139,16 +144,16 @@ unless a row says otherwise.
        hv at slow_hot, 7.8 mW per side, cited in ``pa_cell``. The load was raised to about
        64 ohm after two recorded attempts at 52 ohm missed PAE at slow_hot
        (``doc/failures/pae_slow_hot_1.rst``, ``pae_slow_hot_2.rst``).
-     - pae at slow_hot and slow_cold. Met (see the results table).
+     - pae at slow_hot and slow_cold. Met, 25.22 % and 32.26 %.
    * - 2
      - A resistive pull-up on 1.08 V cannot give a class-AB gate swing, so Psat at slow_hot is
        about 15.2 dBm.
      - serious
      - ``pa_tank``, a centre-tapped 9 nH inductor (Q 8) at each cell's gates, with the cell's
        0.33 pF coupling capacitors as the series element. The driver swings about 0.4 V per
-       side and takes 16.6 mW at typ. The psat bench prints ``drv_min_v`` and
+       side and takes 16.5 mW at typ. The psat bench prints ``drv_min_v`` and
        ``gate_swing_v``.
-     - psat and pae at slow_hot and slow_cold. Met. The gates swing 0.55 V at slow_hot.
+     - psat and pae at slow_hot and slow_cold. Met. The gates swing 0.53 V at slow_hot.
    * - 3
      - Sized from saturation data, 2.5 mm of hv is 3.0 ohm in triode at the current peak and the
        knee reaches 0.45 V at slow_hot.
@@ -157,13 +162,13 @@ unless a row says otherwise.
        Ron*W = 11110 ohm um at VGS 1.2 V and VDS 0.25 V at slow_hot, 3.7 ohm for the 3 mm per
        side that ``pa_cell`` uses. The psat bench prints ``knee_v``, the drain voltage at the
        gate's peak, where the common-source device carries its peak current.
-     - psat at slow_hot. Met. ``knee_v`` is 0.37 V at slow_hot.
+     - psat at slow_hot. Met. ``knee_v`` is 0.42 V at slow_hot.
    * - 4
      - Leaving out one via of a drain strap's array keeps the net connected, so LVS still
        matches and the planted fault is not caught.
      - minor
      - The fault ``drain_via`` leaves out the whole via stack of one drain strap.
-     - The ``drain_via`` fault in ``signoff/pa_core.toml``.
+     - The ``drain_via`` fault in ``signoff/pa_core.toml``. Caught by LVS of pa_cell.
    * - 5
      - The psat transient drove for 14 ns, far shorter than the bias feeds' and the cascode
        gate's time constants, so a slow shift under drive would not show.
@@ -177,5 +182,5 @@ unless a row says otherwise.
      - serious
      - Rows ``lv_stress`` (1.2 V) and ``hv_stress`` (3.3 V) on the psat bench's peak
        drain-source voltages, from the operating voltages of the two oxides (SG13G2 Process
-       Specification, section 1). In class AB the middle node stays under 0.93 V.
+       Specification, section 1). In class AB the middle node peaks at 1.05 V, at fast_cold.
      - lv_stress and hv_stress at every corner. Met.

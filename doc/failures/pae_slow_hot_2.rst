@@ -32,12 +32,13 @@ Figures, from ``bench/psat.sp`` run to 30 ns on scratch copies of the circuits, 
      - 28.89
      - 196.0
 
-Why it fell short. pae misses at slow_hot by 0.44 point. At slow_hot the gates swing about 0.55 V
-and the stack peaks near 70 mA, so the drains do not reach the knee into 52 ohm (the knee figure is
-0.37 V, against a drain minimum that stays above it for most of the conduction angle). A stage that
-is partly current-limited gives more power for the same DC current into a higher load, which the
-plan's load line, drawn for a knee-limited stage, leaves out. Driving harder does not pay: the
-driver already sits at its headroom limit at VDD = 1.08 V (``driver_headroom.rst``).
+Why it fell short. pae misses at slow_hot by 0.44 point. At slow_hot the gates swing only about
+0.55 V and the stage is partly current-limited (in a waveform probe of an earlier variant, the
+channel current peaked near 70 mA). Such a stage gives more power for the same DC current into a
+higher load, which the plan's load line, drawn for a knee-limited stage, leaves out. In the load
+sweep that followed, with the same cells and driver, 57 ohm gave 22.9 % and 65 ohm 24.2 % at
+slow_hot. Driving harder does not pay: the driver already sits at its headroom limit at
+VDD = 1.08 V (``driver_headroom.rst``).
 
 The next attempt raises the load to about 64 ohm. It meets every row at every corner, and the
 circuits in ``circuit/`` are that attempt.

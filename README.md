@@ -88,7 +88,7 @@ The interstage is a departure from a purely resistive path between the driver an
 
 Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.95 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.95 pF series capacitor with a 0.80 pF shunt capacitor at RFOUT sets the load: 65.8 ohm differential at each primary at typ, 62.4 ohm with the wcs capacitors and 69.7 ohm with bcs (`make network`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
 
-The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3, because at its optimum load of 52 ohm and without the loss resistor the same network reached 65.8 %, and loading it lighter than that optimum takes the rest.
+The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3 (the same windings tuned for their optimum of 52 ohm reached 65.8 % without the loss resistor), and loading them lighter than that optimum takes the rest.
 
 ### Bias
 
