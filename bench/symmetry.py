@@ -28,12 +28,7 @@ GATE_SWING = 0.3
 INPUT_SWING = 0.4
 OUTPUT_HOLD = 0.45      # below VDD, the drop of the loads at the quiescent point
 
-CELL_DECK = """* pa_cell halves under a differential gate drive
-.include {header}
-.include {netlist}
-.options method=gear reltol=1e-4
-
-Vpa VDD_PA 0 {vdd_pa}
+CELL_CIRCUIT = """Vpa VDD_PA 0 {vdd_pa}
 Vdp DP 0 {vdd_pa}
 Vdn DN 0 {vdd_pa}
 Vinp INP 0 0
@@ -41,25 +36,9 @@ Vinn INN 0 0
 Vgp GP 0 dc {vb} sin({vb} {swing} {f0})
 Vgn GN 0 dc {vb} sin({vb} {minus_swing} {f0})
 Xcell INP INN GP GN DP DN VDD_PA 0 pa_cell
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-tran 1p {tstop}
-wrdata cell_tran.txt i(vdp) i(vdn)
-destroy all
-{ac_runs}
-.endc
-.end
 """
 
-DRIVER_DECK = """* pa_driver halves under a differential input drive
-.include {header}
-.include {netlist}
-.options method=gear reltol=1e-4
-
-Vdd VDD 0 {vdd}
+DRIVER_CIRCUIT = """Vdd VDD 0 {vdd}
 Vbn VBN 0 {vbn}
 Vbin VBIN 0 {vbin}
 Vop OUTP 0 {vout}
@@ -67,32 +46,20 @@ Von OUTN 0 {vout}
 Vinp INP 0 dc 0 sin(0 {swing} {f0})
 Vinn INN 0 dc 0 sin(0 {minus_swing} {f0})
 Xdriver INP INN OUTP OUTN VBN VBIN VDD 0 pa_driver
-
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-tran 1p {tstop}
-wrdata driver_tran.txt i(vop) i(von)
-destroy all
-{ac_runs}
-.endc
-.end
 """
 
 
-def ac_runs(sources, table):
-    """One 2.4 GHz ac run per source, each with only that source driven, the others at 0."""
-    lines = []
+def deck(title, header, netlist, circuit, name, outputs, sources, tstop):
+    """A transient of the two outputs, then one 2.4 GHz ac run per source with only it driven."""
+    lines = [f"* {title}", f".include {header}", f".include {netlist}",
+             ".options method=gear reltol=1e-4", "", circuit, ".control", "set num_threads=1",
+             "set wr_vecnames", "set wr_singlescale", f"tran 1p {tstop}",
+             f"wrdata {name}_tran.txt {' '.join(f'i({output})' for output in outputs)}",
+             "destroy all", "set appendwrite"]
     for driven in sources:
-        for source in sources:
-            lines.append(f"alter @{source}[acmag] = {1 if source == driven else 0}")
-        lines.append(f"ac lin 1 {F0:g} {F0:g}")
-        lines.append("set appendwrite")
-        lines.append(f"wrdata {table} i({driven})")
-        lines.append("unset appendwrite" if driven == sources[-1] else "")
-        lines.append("destroy all")
-    return "\n".join(line for line in lines if line)
+        lines += [f"alter @{source}[acmag] = {1 if source == driven else 0}" for source in sources]
+        lines += [f"ac lin 1 {F0:g} {F0:g}", f"wrdata {name}_ac.txt i({driven})", "destroy all"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 def run_deck(folder, name, text):
@@ -142,14 +109,14 @@ def main():
     tstop = f"{(PERIODS + 4) / F0:.4g}"
 
     cell_sources = ["vdp", "vdn", "vgp", "vgn"]
-    run_deck(folder, "cell", CELL_DECK.format(
-        header=header, netlist=netlist, vdd_pa=vdd_pa, vb=VB_CELL, swing=GATE_SWING,
-        minus_swing=-GATE_SWING, f0=F0, tstop=tstop, ac_runs=ac_runs(cell_sources, "cell_ac.txt")))
+    cell = CELL_CIRCUIT.format(vdd_pa=vdd_pa, vb=VB_CELL, swing=GATE_SWING, minus_swing=-GATE_SWING, f0=F0)
+    run_deck(folder, "cell", deck("pa_cell halves under a differential gate drive", header, netlist,
+                                  cell, "cell", ["vdp", "vdn"], cell_sources, tstop))
     driver_sources = ["vop", "von", "vinp", "vinn"]
-    run_deck(folder, "driver", DRIVER_DECK.format(
-        header=header, netlist=netlist, vdd=vdd, vbn=VBN_DRIVER, vbin=VBIN_DRIVER,
-        vout=vdd - OUTPUT_HOLD, swing=INPUT_SWING, minus_swing=-INPUT_SWING, f0=F0,
-        tstop=tstop, ac_runs=ac_runs(driver_sources, "driver_ac.txt")))
+    driver = DRIVER_CIRCUIT.format(vdd=vdd, vbn=VBN_DRIVER, vbin=VBIN_DRIVER, vout=vdd - OUTPUT_HOLD,
+                                   swing=INPUT_SWING, minus_swing=-INPUT_SWING, f0=F0)
+    run_deck(folder, "driver", deck("pa_driver halves under a differential input drive", header,
+                                    netlist, driver, "driver", ["vop", "von"], driver_sources, tstop))
 
     cell_current = fundamentals(folder / "cell_tran.txt", ["i(vdp)", "i(vdn)"])
     cell_cap = capacitances(folder / "cell_ac.txt", cell_sources)

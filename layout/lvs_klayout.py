@@ -7,6 +7,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import number  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RUN_LVS = PDK / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
@@ -15,8 +18,6 @@ OUT = ROOT / "build" / "lvs_klayout"
 CELLS = ("pa_cell", "pa_driver")
 TIMEOUT = 900
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
-         "f": 1e-15, "": 1.0}
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
 RESISTORS = ("rppd", "rhigh", "rsil")
 TAPS = ("ptap1", "ntap1")
@@ -29,10 +30,10 @@ class LvsError(Exception):
 
 
 def value(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[tgkmunpf]?)", text.strip().lower())
-    if not match:
-        raise LvsError(f"cannot read the value {text!r}")
-    return float(match[1]) * SCALE[match[2]]
+    try:
+        return number(text.strip())
+    except ValueError as error:
+        raise LvsError(str(error))
 
 
 def cards(text):
