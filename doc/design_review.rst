@@ -76,7 +76,7 @@ First review
      - minor
      - The power benches simulate the extraction with its fingers merged (``make extract``),
        because Magic's 840 single fingers made one psat run take longer than 15 minutes.
-     - The CI log: the whole of ``.ci/run`` took 9 minutes on 8 cores, without the model.
+     - The CI log: the whole of ``.ci/run`` took 9 to 13 minutes on 8 cores, without the model.
 
 Second review
 -------------

@@ -44,7 +44,7 @@ The project adds rows of its own, all met:
 | lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.046 V | fast_cold |
 | hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.342 V | fast_cold |
 
-The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). Only the model's three rows are open, with the model itself and its two planted faults, and `signoff/pending` lists them. In the same run `pa_core.toml` signs off (SIGNOFF PASS): DRC and LVS of both cells, the symmetry row, and the planted fault `drain_via`, which LVS catches. `make lvs-klayout` matched both cells. The whole of `.ci/run` took 9 minutes on 8 cores.
+The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). Only the model's three rows are open, with the model itself and its two planted faults, and `signoff/pending` lists them. In the same run `pa_core.toml` signs off (SIGNOFF PASS): DRC and LVS of both cells, the symmetry row, and the planted fault `drain_via`, which LVS catches. `make lvs-klayout` matched both cells. The whole of `.ci/run` took 9 to 13 minutes on 8 cores in two runs on clean clones, with the same figures.
 
 ### Budget against measured
 
