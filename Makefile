@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions network signoff layout extract lvs-klayout layout-png clean
+.PHONY: setup gmid test psat sparam bias noise junctions network model signoff layout extract lvs-klayout layout-png datasheet clean
 
 setup: $(STAMP)
 
@@ -17,7 +17,7 @@ gmid: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-psat sparam bias noise network: $(STAMP)
+psat sparam bias noise network model: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ
 
 # The bench probes devices by their schematic names, which extraction renumbers.
@@ -54,6 +54,16 @@ lvs-klayout: layout
 
 layout-png: layout
 	klayout -zz -rd root=$(CURDIR) -r layout/pa_png.py
+
+# Datasheet curves and table from the last signoff run of $(CONFIG), and the layout pictures
+DOC_STAMP := build/.doc-setup
+
+$(DOC_STAMP): doc/requirements.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
+	@mkdir -p build && touch $@
+
+datasheet: $(STAMP) $(DOC_STAMP) layout-png
+	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) doc/datasheet.py --run build/signoff/jabex
 
 clean:
 	rm -rf build
