@@ -60,17 +60,23 @@ First review
        two recorded attempts at 52 ohm missed PAE at slow_hot. The network bench prints the
        efficiency against the limit x/(1+sqrt(1+x))^2.
      - pae at slow_hot. Met (25.22 %). ``make network``: 64.2 % against a limit of 66.1 %.
+       The model prints the network's efficiency in the running amplifier at 5 dBm drive
+       beside the same limit: 64.2 % at typ, 64.7 % at slow_hot.
    * - 6
      - A model that drives the cells with a sinusoid misses the driver's third harmonic.
      - minor
-     - Not built yet. The model is split at the primaries when it is written.
-     - model_agreement at every corner. Not built, pending.
+     - The model is split at the primaries. The driver and both cells are one block, swept into
+       the network itself so that they see its impedance at every harmonic, and the network is
+       a linear multi-port from its own ac run, one drain driven at a time.
+     - model_agreement at every corner. Met, 0.004 to 0.052 dB (the model reads low at every
+       corner, by 0.052 dB at most, at slow_hot).
    * - 7
      - slow_cold limits power too, because the hv threshold is highest there.
      - minor
      - slow_cold is simulated as a power corner, and the stage stays knee-limited there
        (``knee_v`` 0.22 V).
-     - psat at slow_cold: 17.68 dBm, met. psat_spread: model not built, pending.
+     - psat at slow_cold: 17.68 dBm, met. psat_spread: met, 1.06 dB (19.06 dBm at -40 C,
+       18.75 dBm at 27 C, 18.00 dBm at 125 C, typical process, VDD_PA 1.5 V).
    * - 8
      - The CI estimate left out the pdc points, the model's own runs and the faults.
      - minor
@@ -100,7 +106,8 @@ Second review
        device's gate tied to VSS in a scratch copy of the first circuit, ``signoff sim ...
        bias`` gave 100.09 % at slow_cold and 100.03 % at typ.
      - bias_settle and bias_running at every corner. Met (0.00012 % and 0.520 V at worst).
-       The planted fault startup_open is not built yet, pending.
+       The planted fault startup_open (the start-up injector's gate on VGN rather than SUP)
+       is caught by bias_settle at all four corners, 98.4 to 100.2 %.
    * - 2
      - Capacitance-only extraction hides strap and via resistance, which would take PAE at
        slow_hot under 22 %.

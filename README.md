@@ -1,23 +1,8 @@
 # Jabex
 
-Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2. A resistive-load differential driver feeds two cascode push-pull power cells through an interstage inductor at each cell's gates, and a distributed active transformer (DAT) combines the cells: each cell drives the primary of its own 1:1 transformer, and the two secondaries are wired in series into the single-ended 50 ohm load, so the combiner is also the balun. Each cell takes its drain supply at the centre tap of its primary, which is a virtual ground for the signal. A constant-gm bias with start-up and an enable sets every operating point.
-
-```
-              VDD (1.08 to 1.32 V)                          VDD_PA (1.35 to 1.65 V), at the centre taps
-                  |                                           |
-RFIN_P --+                      +--[pa_cell A]-- DPA/DNA --[ T1 primary ]   T1 sec     T2 sec
-         +--[pa_driver]-- DRV --+     |                                 VSS--(  )--+--(  )--[Cout]-- RFOUT
-RFIN_N --+                      +--[pa_cell B]-- DPB/DNB --[ T2 primary ]   \________ pa_xfmr ________/
-                  |                   |  gates
-                  |            [pa_tank A, B]  centre tap at VB
-EN ------------[pa_bias]-- VBN, VBIN (driver tail and input), VB (common-source gates)
-```
-
-Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell and the driver are drawn (`layout/pa_core.py`), and every bench simulates their extraction.
+Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm into 50 ohm at every corner, from a 100 ohm differential input and a 1.35 to 1.65 V drain supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## Results
-
-The figures below come from one run of `.ci/run` on a clean clone, the run that CI repeats: `signoff run signoff/jabex.toml` and `signoff run signoff/pa_core.toml`. The rows of `jabex.toml` simulate the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its fingers merged, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. Each row shows its worst corner. Every run writes the full table to `build/signoff/jabex/spec/values.csv`.
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
@@ -27,12 +12,12 @@ The figures below come from one run of `.ci/run` on a clean clone, the run that 
 | pae | PAE at least 22 % | 25.22 % | slow_hot | extraction | met |
 | pae_stretch | PAE at least 35 %, typical (stretch) | 32.44 % | typ | extraction | missed, gates nothing |
 | gain | small-signal gain at least 15 dB | 17.54 dB | slow_cold | extraction | met |
-| gain_p1db | gain at 1 dB compression at least 10 dB | | | model | not built, pending |
-| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | | | model | not built, pending |
+| gain_p1db | gain at 1 dB compression at least 10 dB | 16.73 dB | slow_hot | model | met |
+| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 1.06 dB | typ | model | met |
 | pdc | DC power at most 400 mW, typical | 278.16 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
 | stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0135 | slow_hot, at 10 GHz | extraction | met |
 | bias_settle | bias within 5 % 2 us after EN | 0.00012 % | slow_cold | extraction | met |
-| model_agreement | model against transistors within 0.5 dB | | | model | not built, pending |
+| model_agreement | model against transistors within 0.5 dB | 0.052 dB | slow_hot | model | met |
 | core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
 
 The project adds rows of its own, all met:
@@ -44,7 +29,9 @@ The project adds rows of its own, all met:
 | lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.046 V | fast_cold |
 | hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.342 V | fast_cold |
 
-The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). Only the model's three rows are open, with the model itself and its two planted faults, and `signoff/pending` lists them. In the same run `pa_core.toml` signs off (SIGNOFF PASS): DRC and LVS of both cells, the symmetry row, and the planted fault `drain_via`, which LVS catches. `make lvs-klayout` matched both cells. The whole of `.ci/run` took 9 to 13 minutes on 8 cores in two runs on clean clones, with the same figures.
+Every row of the specification is met, and `signoff/pending` is empty. The stretch row pae_stretch (32.44 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release`, tried once on each configuration after the model and the planted faults were in: `signoff/jabex.toml` signed off (SIGNOFF PASS, 15 of 15 rows, both circuit faults caught, 13.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault).
+
+The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its fingers merged, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1).
 
 ### Budget against measured
 
@@ -68,7 +55,22 @@ The two stress limits are the operating voltages of the thin and thick gate oxid
 
 Everything but the network comes from the psat, sparam and bias runs of the results above (the driver's power is `pdc_vdd_mw` less the bias's 0.57 to 0.60 mA, from an operating point of `pa_bias` alone). The network figures come from `make network` at typ and from the same bench at slow_hot, and the strap figures from `make layout`. The load was raised from the budget's 52 ohm after two recorded attempts (see the combiner below). With the lighter load the drains swing further at typ and draw less current, so both PAE figures beat the budget. The knee at slow_hot is 0.07 V over the budget. The sizing tables give 3.7 ohm of hv and 1.6 ohm of lv there, and the straps add 0.28 ohm, against the budget's 4.5 ohm for the whole stack. The least mu sits at 10 GHz, the top of the sweep, at every corner.
 
-## How it works
+## Design
+
+Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2. A resistive-load differential driver feeds two cascode push-pull power cells through an interstage inductor at each cell's gates, and a distributed active transformer (DAT) combines the cells: each cell drives the primary of its own 1:1 transformer, and the two secondaries are wired in series into the single-ended 50 ohm load, so the combiner is also the balun. Each cell takes its drain supply at the centre tap of its primary, which is a virtual ground for the signal. A constant-gm bias with start-up and an enable sets every operating point.
+
+```
+              VDD (1.08 to 1.32 V)                          VDD_PA (1.35 to 1.65 V), at the centre taps
+                  |                                           |
+RFIN_P --+                      +--[pa_cell A]-- DPA/DNA --[ T1 primary ]   T1 sec     T2 sec
+         +--[pa_driver]-- DRV --+     |                                 VSS--(  )--+--(  )--[Cout]-- RFOUT
+RFIN_N --+                      +--[pa_cell B]-- DPB/DNB --[ T2 primary ]   \________ pa_xfmr ________/
+                  |                   |  gates
+                  |            [pa_tank A, B]  centre tap at VB
+EN ------------[pa_bias]-- VBN, VBIN (driver tail and input), VB (common-source gates)
+```
+
+Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell and the driver are drawn (`layout/pa_core.py`), and every bench simulates their extraction.
 
 ### Power cells
 
@@ -118,6 +120,34 @@ The extraction that signoff simulates is capacitance only, so the script also co
 
 Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the parallel fingers of Magic's extraction into instances of ten, the size of the drawn cascode unit, with their junction areas summed on each node, and keeps every capacitor. `signoff/jabex.toml` names that netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
 
+### Model
+
+The behavioural model (`model/`, run by the command bench `bench/model.py`) splits the amplifier at the transformer primaries, because the driver and the interstage shape the gate waveform, and a cell block driven by a pure sine would miss their harmonics. The driver and both cells are one nonlinear block. At each corner it is simulated with a staircase of ten drive levels from -15 to 8 dBm available (20 dB under to 3 dB over the Psat drive), each held for 7 periods and measured over its last 2, and it works into the network itself, so the drains see the network's impedance at the fundamental and every harmonic. The model takes from it the fundamental of each drain voltage against the source (AM-AM and AM-PM at the primaries) and the DC power of both supplies. The network is a linear multi-port from its own ac run, one drain driven at a time with the load in place, and carries the drain voltages to the load (`model/network.py`). `model/amplifier.py` cascades the two, fits each curve against drive with a shape-preserving cubic, and finds the 1 dB compression point where the gain first falls 1 dB under its value at -15 dBm. The noise floor is the `.noise` estimate at RFOUT.
+
+The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row and at VDD_PA 1.35 and 1.65 V for the datasheet. The staircase reads 0.004 to 0.052 dB under the 30 ns psat deck, because each level has 7 periods to settle. The model takes about 3 minutes of CPU per corner with its psat deck, and about 10 at typ with the four extra conditions, which it runs three at a time (`signoff sim` at typ and slow_hot).
+
+| Figure (model) | typ | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| Gain at -15 dBm drive | 19.56 dB | 17.73 dB | 20.86 dB | 18.08 dB |
+| Input power at 1 dB compression | -0.68 dBm | -2.12 dBm | -1.26 dBm | 0.22 dBm |
+| Output power at 1 dB compression | 17.88 dBm | 14.61 dBm | 18.60 dBm | 17.30 dBm |
+| Psat, model / transistors | 18.75 / 18.79 dBm | 16.25 / 16.30 dBm | 19.86 / 19.86 dBm | 17.63 / 17.68 dBm |
+| AM-PM at 5 dBm against -15 dBm | 4.5 deg | 17.3 deg | -10.3 deg | 18.2 deg |
+| Network efficiency at 5 dBm drive | 64.2 % | 64.7 % | 63.6 % | 64.7 % |
+| Output noise, small signal | -147.6 dBm/Hz | -147.7 dBm/Hz | -147.6 dBm/Hz | -150.9 dBm/Hz |
+
+At typ the model's Psat is 19.06, 18.75 and 18.00 dBm at -40, 27 and 125 C, a spread of 1.06 dB, and 17.83, 18.75 and 19.41 dBm at VDD_PA of 1.35, 1.5 and 1.65 V. The datasheet plots these curves.
+
+### Planted faults
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | gain_p1db at every corner: the two cells cancel at the load, and the model's gain falls to about -310 dB |
+| startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP (`tests/faults/startup_open.patch`) | bias_settle at every corner, 98.4 to 100.2 %: the core stays in its zero-current state |
+| drain_via | the via stack of one drain strap of `pa_cell` left out (`tests/faults/drain_via.patch`) | LVS of pa_cell in `signoff/pa_core.toml` |
+
+The gain under swapped_secondary is that of a perfectly symmetric simulation, in which the two secondaries cancel to rounding error.
+
 ## Using it
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
@@ -129,7 +159,7 @@ make layout extract psat
 make test
 ```
 
-Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network` and `make junctions` run the other benches at typ, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction, runs the KLayout LVS, the noise, junction and network benches, and then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model` and `make junctions` run the other benches at typ, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
 
 ## Ports
 
@@ -148,12 +178,13 @@ Other targets: `make gmid` writes the gm/ID, triode and charge tables under `bui
 |---|---|
 | `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
 | `layout/` | The layout script, its pictures, the finger merge of the extraction and the KLayout LVS flow |
-| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`), the symmetry command bench, and the scripts that turn their tables into figures |
+| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`), the symmetry and model command benches, and the scripts that turn their tables into figures |
+| `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`) and the network as a linear multi-port (`network.py`) |
 | `measure/` | Measurement code: ngspice tables, fundamental power, PAE, values at a waveform's peaks, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences |
 | `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
 | `signoff/` | The locked limits, the project's two configurations and the pending list |
-| `tests/` | pytest tests of `measure/` and of the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design notes (steady state, crossings), the design review table, the design failure notes and the layout pictures |
+| `tests/` | pytest tests of `measure/`, `model/` and the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | The datasheet with its generator (`datasheet.py`), curves and generated tables, design notes (steady state, crossings), the design review table, the design failure notes and the layout pictures |
 
 ## Benches
 
@@ -168,5 +199,6 @@ Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 
 | symmetry | command on the extraction of `pa_cell` and `pa_driver` | `asymmetry_pct`: the largest difference between the halves in drain current under a differential drive and in the capacitance of the drain and gate (input) nets |
 | noise | `.noise` at the operating point | `out_noise_nv_rthz` and `out_noise_dbm_hz` at RFOUT, an estimate only |
 | junctions | operating point, on the schematic | source and drain areas that the kit computes for the main devices |
+| model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply. It writes its curves as `model_*.csv` in its run folder |
 
 The psat script fails the run if the output power still moves by more than 0.1 dB between the last two windows of 12 periods. The bias script fails it if the operating point is not the running state (any bias output below 0.25 V).
