@@ -5,7 +5,6 @@ import csv
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -16,6 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.network import efficiency_limit_pct  # noqa: E402
+from measure.ngspice import run_deck  # noqa: E402
 from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
                            noise_dbm_per_hz)
 from measure.spicedata import read_wrdata  # noqa: E402
@@ -30,7 +30,6 @@ DRAINS = ("dpa", "dna", "dpb", "dnb")
 # kw and qw of circuit/pa_xfmr.spice, which the specification fixes
 K_WINDING = 0.6
 Q_WINDING = 8.0
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # Drive staircase, available dBm, 20 dB under to 3 dB over the Psat drive
 LEVELS_DBM = (-15.0, -10.0, -6.0, -3.0, -1.0, 1.0, 3.0, 5.0, 6.5, 8.0)
@@ -165,23 +164,6 @@ set wr_singlescale
 """
 
 
-def run_ngspice(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{folder.name}/{name}: ngspice timed out after {TIMEOUT} s")
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if re.search(r"\berror\b", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{folder.name}/{name}: ngspice failed: {errors[0] if errors else result.returncode}")
-
-
 def read_network(folder, vdd_pa):
     """The network at the fundamental from the four driven runs."""
     columns = []
@@ -302,7 +284,7 @@ def main():
     # The long transients first, so that the pool ends together
     jobs.sort(key=lambda job: job[1] not in ("block", "psat"))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for future in [pool.submit(run_ngspice, *job) for job in jobs]:
+        for future in [pool.submit(run_deck, *job, TIMEOUT) for job in jobs]:
             future.result()
 
     # model at each condition

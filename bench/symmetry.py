@@ -3,14 +3,11 @@
 
 import math
 import os
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from measure.ngspice import run_deck  # noqa: E402
 from measure.power import fundamental_amplitude  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 from measure.symmetry import worst_half_difference  # noqa: E402
@@ -18,7 +15,6 @@ from measure.symmetry import worst_half_difference  # noqa: E402
 F0 = 2.4e9
 PERIODS = 4
 TIMEOUT = 600
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 # Quiescent points near those of the running amplifier
 VB_CELL = 0.55
@@ -62,21 +58,6 @@ def deck(title, header, netlist, circuit, name, outputs, sources, tstop):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
-def run_deck(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT))
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=env,
-                                capture_output=True, text=True, timeout=TIMEOUT)
-    except subprocess.TimeoutExpired:
-        raise RuntimeError(f"{name}: ngspice timed out after {TIMEOUT} s")
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if "error" in line.lower()]
-    if result.returncode != 0 or errors:
-        raise RuntimeError(f"{name}: ngspice failed: {errors[0] if errors else result.returncode}")
-
-
 def fundamentals(path, names):
     table = read_wrdata(path, ["time"] + names)
     return [abs(fundamental_amplitude(table["time"], table[name], F0, PERIODS)) for name in names]
@@ -105,18 +86,17 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     vdd_pa = float(os.environ["SIGNOFF_VDD_PA"])
-    shutil.copy(PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
     tstop = f"{(PERIODS + 4) / F0:.4g}"
 
     cell_sources = ["vdp", "vdn", "vgp", "vgn"]
     cell = CELL_CIRCUIT.format(vdd_pa=vdd_pa, vb=VB_CELL, swing=GATE_SWING, minus_swing=-GATE_SWING, f0=F0)
     run_deck(folder, "cell", deck("pa_cell halves under a differential gate drive", header, netlist,
-                                  cell, "cell", ["vdp", "vdn"], cell_sources, tstop))
+                                  cell, "cell", ["vdp", "vdn"], cell_sources, tstop), TIMEOUT)
     driver_sources = ["vop", "von", "vinp", "vinn"]
     driver = DRIVER_CIRCUIT.format(vdd=vdd, vbn=VBN_DRIVER, vbin=VBIN_DRIVER, vout=vdd - OUTPUT_HOLD,
                                    swing=INPUT_SWING, minus_swing=-INPUT_SWING, f0=F0)
     run_deck(folder, "driver", deck("pa_driver halves under a differential input drive", header,
-                                    netlist, driver, "driver", ["vop", "von"], driver_sources, tstop))
+                                    netlist, driver, "driver", ["vop", "von"], driver_sources, tstop), TIMEOUT)
 
     cell_current = fundamentals(folder / "cell_tran.txt", ["i(vdp)", "i(vdn)"])
     cell_cap = capacitances(folder / "cell_ac.txt", cell_sources)

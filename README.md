@@ -180,7 +180,7 @@ Other targets: `make gmid` writes the gm/ID, triode and charge tables under `bui
 | `layout/` | The layout script, its pictures, the finger merge of the extraction and the KLayout LVS flow |
 | `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`), the symmetry and model command benches, and the scripts that turn their tables into figures |
 | `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`) and the network as a linear multi-port (`network.py`) |
-| `measure/` | Measurement code: ngspice tables, fundamental power, PAE, values at a waveform's peaks, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences |
+| `measure/` | Measurement code: ngspice batch runs and tables, fundamental power, PAE, values at a waveform's peaks, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences |
 | `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
 | `signoff/` | The locked limits, the project's two configurations and the pending list |
 | `tests/` | pytest tests of `measure/`, `model/` and the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
