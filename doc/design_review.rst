@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed before the circuits existed, and again after the first circuit and for
 the second cut. Each table keeps the failing cases that held, how severe each is, what was done
-about it, and the test or run that covers it. Where it stands is taken from one run of
-``.ci/run`` on a clean clone (``signoff run`` on ``signoff/jabex.toml`` and
-``signoff/pa_core.toml``), on the drawn core's extraction, the run that the README's results
-name, unless a row says otherwise.
+about it, and the test or run that covers it. Where it stands is taken from the release run
+(``signoff run --release`` on ``signoff/jabex.toml`` and ``signoff/pa_core.toml``) that the
+README's results name, on the drawn core's extraction, unless a row says otherwise. A run of
+``.ci/run`` on a clean clone gave the same figures.
 
 First review
 ------------
@@ -82,7 +82,11 @@ First review
      - minor
      - The power benches simulate the extraction with its fingers merged (``make extract``),
        because Magic's 840 single fingers made one psat run take longer than 15 minutes.
-     - The CI log: the whole of ``.ci/run`` took 9 to 13 minutes on 8 cores, without the model.
+     - The CI log: the whole of ``.ci/run`` on a clean clone took 21 minutes 21 seconds on 8
+       cores with the model and both circuit faults (spec rows 702 s, faults 305 s in
+       ``signoff/jabex.toml``), against 9 to 13 minutes without them. The plan's 8 to 10
+       minutes was exceeded, mostly by the model at typ, which runs five conditions and
+       runs again under ``swapped_secondary``.
 
 Second review
 -------------

@@ -29,7 +29,7 @@ The project adds rows of its own, all met:
 | lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.046 V | fast_cold |
 | hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.342 V | fast_cold |
 
-Every row of the specification is met, and `signoff/pending` is empty. The stretch row pae_stretch (32.44 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release`, tried once on each configuration after the model and the planted faults were in: `signoff/jabex.toml` signed off (SIGNOFF PASS, 15 of 15 rows, both circuit faults caught, 13.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault).
+Every row of the specification is met, and `signoff/pending` is empty. The stretch row pae_stretch (32.44 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release`, tried once on each configuration after the model and the planted faults were in: `signoff/jabex.toml` signed off (SIGNOFF PASS, 15 of 15 rows, both circuit faults caught, 13.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault). `.ci/run` on a clean clone (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) then passed in 21 minutes 21 seconds on 8 cores, with both configurations at SIGNOFF PASS and the same figures in every row.
 
 The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its fingers merged, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1).
 
