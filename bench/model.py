@@ -164,7 +164,7 @@ set wr_singlescale
 """
 
 
-def read_network(folder, vdd_pa):
+def read_network(folder):
     """The network at the fundamental from the four driven runs."""
     columns = []
     for driven in range(len(DRAINS)):
@@ -291,7 +291,7 @@ def main():
     psat_model = {}
     for name, condition in conditions.items():
         base = folder / name
-        network = read_network(base / "network", condition.vdd_pa)
+        network = read_network(base / "network")
         sweep = Sweep(*read_block(base / "block" / "block.txt", ends, vdd, condition.vdd_pa), network)
         noise = read_noise(base / "noise" / "noise.txt")
         write_table(folder / f"model_{name}.csv", condition, corner, sweep, noise)
