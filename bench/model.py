@@ -14,10 +14,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.network import efficiency_limit_pct  # noqa: E402
+from measure.network import efficiency_limit_pct, point_at  # noqa: E402
 from measure.ngspice import run_deck  # noqa: E402
-from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
-                           noise_dbm_per_hz)
+from measure.power import (available_power_w, dc_power_w, density_at,  # noqa: E402
+                           fundamental_amplitude, noise_dbm_per_hz)
 from measure.spicedata import read_wrdata  # noqa: E402
 from model.amplifier import Sweep, spread_db  # noqa: E402
 from model.network import Network  # noqa: E402
@@ -170,10 +170,7 @@ def read_network(folder):
     for driven in range(len(DRAINS)):
         names = ["frequency"] + [f"i(vd{index})" for index in range(len(DRAINS))] + ["v(out)"]
         table = read_wrdata(folder / f"network_{driven}.txt", names)
-        freqs = np.real(table["frequency"])
-        index = int(np.argmin(abs(freqs - F0)))
-        if abs(freqs[index] - F0) > 1e-6 * F0:
-            raise ValueError(f"{folder}/network_{driven}.txt has no point at 2.4 GHz")
+        index = point_at(table, F0)
         # ngspice's source current flows into the network as its negative
         currents = [-complex(table[f"i(vd{port})"][index]) for port in range(len(DRAINS))]
         columns.append((currents, complex(table["v(out)"][index])))
@@ -202,10 +199,7 @@ def read_block(path, ends, vdd, vdd_pa):
 
 def read_noise(path):
     table = read_wrdata(path, ["frequency", "onoise_spectrum"])
-    freqs = np.real(table["frequency"])
-    if not freqs[0] <= F0 <= freqs[-1]:
-        raise ValueError(f"{path}: noise sweep misses 2.4 GHz")
-    return noise_dbm_per_hz(float(np.interp(F0, freqs, np.abs(table["onoise_spectrum"]))), R_LOAD)
+    return noise_dbm_per_hz(density_at(table["frequency"], table["onoise_spectrum"], F0), R_LOAD)
 
 
 def read_figures(text, source):

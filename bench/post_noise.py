@@ -4,10 +4,8 @@
 import os
 import sys
 
-import numpy as np
-
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.power import noise_dbm_per_hz  # noqa: E402
+from measure.power import density_at, noise_dbm_per_hz  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 
 F0 = 2.4e9
@@ -16,10 +14,7 @@ R_LOAD = 50.0
 
 def main(folder):
     table = read_wrdata(os.path.join(folder, "noise.txt"), ["frequency", "onoise_spectrum"])
-    freqs = np.real(table["frequency"])
-    if not freqs[0] <= F0 <= freqs[-1]:
-        raise ValueError(f"noise sweep {freqs[0]:.4g} to {freqs[-1]:.4g} Hz misses 2.4 GHz")
-    density = float(np.interp(F0, freqs, np.abs(table["onoise_spectrum"])))
+    density = density_at(table["frequency"], table["onoise_spectrum"], F0)
     print(f"out_noise_nv_rthz = {1e9 * density:.4f}")
     print(f"out_noise_dbm_hz = {noise_dbm_per_hz(density, R_LOAD):.3f}")
 

@@ -18,8 +18,8 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.sparam import mixed_mode_diff_se, mu, mu_prime  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.sparam import mu, mu_prime, read_two_port  # noqa: E402
+from model.amplifier import Curve  # noqa: E402
 
 CORNERS = ("typ", "slow_hot", "fast_cold", "slow_cold")
 COLORS = {"typ": "black", "slow_hot": "tab:red", "fast_cold": "tab:blue", "slow_cold": "tab:purple"}
@@ -148,21 +148,10 @@ def plot_drive(run, out):
     plt.close(figure)
 
 
-def sparam_two_port(path):
-    names = ["frequency"] + [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
-    table = read_wrdata(path, names)
-    freqs = np.real(table["frequency"])
-    s3 = np.empty((freqs.size, 3, 3), dtype=complex)
-    for row in range(3):
-        for column in range(3):
-            s3[:, row, column] = table[f"s_{row + 1}_{column + 1}"]
-    return freqs, mixed_mode_diff_se(s3)
-
-
 def plot_gain(run, out):
     figure, (gain, stability) = plt.subplots(1, 2, figsize=(7.5, 3.4))
     for corner in CORNERS:
-        freqs, s2 = sparam_two_port(run.bench("sparam", corner) / "sparam.txt")
+        freqs, s2 = read_two_port(run.bench("sparam", corner) / "sparam.txt")
         band = (freqs >= GAIN_BAND[0] * 0.999) & (freqs <= GAIN_BAND[1] * 1.001)
         gain.plot(freqs[band] / 1e9, 20 * np.log10(np.abs(s2[band, 1, 0])), color=COLORS[corner], label=corner)
         least = np.minimum(mu(s2), mu_prime(s2))
@@ -179,7 +168,7 @@ def plot_gain(run, out):
     plt.close(figure)
 
 
-def circuit_psat(run, folder):
+def circuit_psat(folder):
     """pout_dbm and pae_pct that post_psat printed in one run folder, or None if it is absent."""
     log = folder / "post.log"
     if not log.is_file():
@@ -195,8 +184,8 @@ def plot_supply(run, out):
         comment, table = model_table(path)
         temp, vdd_pa = _condition(comment)
         if temp == 27.0:
-            points.append((vdd_pa, np.interp(PSAT_DRIVE_DBM, table["pin_dbm"], table["pout_dbm"]),
-                           np.interp(PSAT_DRIVE_DBM, table["pin_dbm"], table["pae_pct"])))
+            points.append((vdd_pa, Curve(table["pin_dbm"], table["pout_dbm"])(PSAT_DRIVE_DBM),
+                           Curve(table["pin_dbm"], table["pae_pct"])(PSAT_DRIVE_DBM)))
     if len(points) < 3:
         raise ValueError(f"{folder}: model tables at {len(points)} drain supplies, expected 3")
     points.sort()
@@ -205,7 +194,7 @@ def plot_supply(run, out):
     # transistor points of the same run: typ itself, and the pdc row's 1.65 V run
     transistors = []
     for name, vdd_pa in (("typ", 1.5), ("typ_vdd_1.2_vdd_pa_1.65", 1.65)):
-        figures = circuit_psat(run, run.bench("psat", name))
+        figures = circuit_psat(run.bench("psat", name))
         if figures:
             transistors.append((vdd_pa,) + figures)
 

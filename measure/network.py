@@ -50,7 +50,7 @@ def shunt_equivalent(z, freq):
     return 1.0 / np.real(admittance), c_per_drain
 
 
-def _point(table, f0):
+def point_at(table, f0):
     """Index of the sweep point at f0."""
     freqs = np.real(np.asarray(table["frequency"]))
     index = int(np.argmin(abs(freqs - f0)))
@@ -74,7 +74,7 @@ def network_figures(table, f0, r_load):
         if not np.all(np.isfinite(table[name])):
             raise ValueError(f"vector {name} holds a non-finite value")
 
-    index = _point(table, f0)
+    index = point_at(table, f0)
     voltage = {drain: complex(table[f"v({drain})"][index]) for drain in DRAINS}
     current = {drain: -complex(table[f"i(vd{drain[1:]})"][index]) for drain in DRAINS}
     v_out = complex(table["v(out)"][index])

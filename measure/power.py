@@ -131,6 +131,14 @@ def available_power_w(v_emf_peak, r_source):
     return v_emf_peak ** 2 / (8.0 * r_source)
 
 
+def density_at(freqs, density, f0):
+    """Magnitude of a .noise density at f0, linear between the sweep points around it."""
+    freqs = np.real(np.asarray(freqs))
+    if not freqs[0] <= f0 <= freqs[-1]:
+        raise ValueError(f"noise sweep {freqs[0]:.4g} to {freqs[-1]:.4g} Hz misses {f0:.4g} Hz")
+    return float(np.interp(f0, freqs, np.abs(density)))
+
+
 def noise_dbm_per_hz(v_rms_per_rthz, r_load):
     """Noise density in dBm/Hz of a voltage density (V/sqrt(Hz)) across r_load."""
     if not r_load > 0:

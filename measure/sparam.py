@@ -4,6 +4,8 @@ import math
 
 import numpy as np
 
+from measure.spicedata import read_wrdata
+
 # Single-ended waves (1, 2, 3) to (differential, common, 3), orthogonal
 _MIXED = np.array([[1.0, -1.0, 0.0],
                    [1.0, 1.0, 0.0],
@@ -28,6 +30,18 @@ def mixed_mode_diff_se(s3):
     s3 = _stack(s3, 3)
     mixed = _MIXED @ s3 @ _MIXED.T
     return mixed[:, [0, 2]][:, :, [0, 2]]
+
+
+def read_two_port(path):
+    """Frequencies and the mixed-mode two-port of the table that bench/sparam.sp writes."""
+    names = ["frequency"] + [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+    table = read_wrdata(path, names)
+    freqs = np.real(table["frequency"])
+    s3 = np.empty((freqs.size, 3, 3), dtype=complex)
+    for row in range(3):
+        for column in range(3):
+            s3[:, row, column] = table[f"s_{row + 1}_{column + 1}"]
+    return freqs, mixed_mode_diff_se(s3)
 
 
 def mu(s2):

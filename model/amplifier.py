@@ -92,7 +92,7 @@ class Sweep:
             raise ValueError("a sweep point has no drive")
 
         v_out = network.output_voltage(v_drain)
-        self.pout_w = np.abs(v_out) ** 2 / (2.0 * network.r_load)
+        self.pout_w = network.output_power_w(v_drain)
         if np.any(self.pout_w <= 0):
             raise ValueError("a sweep point delivers no output power")
         self.pout_dbm = dbm(self.pout_w)

@@ -6,8 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.power import (available_power_w, dc_power_w, fundamental_amplitude, noise_dbm_per_hz,
-                           fundamental_power_dbm, mean_over_window, pae_pct, value_at_peaks)
+from measure.power import (available_power_w, dc_power_w, density_at, fundamental_amplitude,
+                           fundamental_power_dbm, mean_over_window, noise_dbm_per_hz, pae_pct,
+                           value_at_peaks)
 from measure.spicedata import read_wrdata
 
 F0 = 2.4e9
@@ -172,3 +173,13 @@ def test_value_at_peaks_rejects_bad_records():
         value_at_peaks(t, np.cos(OMEGA * t), np.full(t.shape, np.nan), F0, 4)
     with pytest.raises(ValueError):
         value_at_peaks(t[:50], np.cos(OMEGA * t[:50]), np.cos(OMEGA * t[:50]), F0, 4)
+
+
+def test_noise_density_at_f0():
+    freqs = np.array([2.3e9, 2.4e9, 2.5e9])
+    density = np.array([1e-9, 3e-9, 5e-9]) * np.exp(1j * 0.7)
+
+    assert density_at(freqs, density, 2.4e9) == pytest.approx(3e-9)
+    assert density_at(freqs, density, 2.45e9) == pytest.approx(4e-9)
+    with pytest.raises(ValueError, match="misses"):
+        density_at(freqs, density, 2.6e9)

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.sparam import gain_db, mixed_mode_diff_se, mu, mu_prime, worst_mu
+from measure.sparam import gain_db, mixed_mode_diff_se, mu, mu_prime, read_two_port, worst_mu
 
 ROOT_HALF = 1 / math.sqrt(2)
 
@@ -114,3 +114,31 @@ def test_bad_inputs():
     s2[1, 0, 0] = np.nan
     with pytest.raises(ValueError, match="non-finite"):
         mu(s2)
+
+
+def test_read_two_port_of_ideal_balun(tmp_path):
+    # The table of an ideal balun from the differential input to port 3, written as
+    # bench/sparam.sp writes it (real and imaginary column per vector)
+    root = 1 / math.sqrt(2)
+    s3 = np.array([[0, 0, root], [0, 0, -root], [root, -root, 0]], dtype=complex)
+    names = [f"s_{row}_{column}" for row in (1, 2, 3) for column in (1, 2, 3)]
+    path = tmp_path / "sparam.txt"
+    header = ["frequency"] + [name for name in names for _ in range(2)]
+    lines = [" ".join(header)]
+    for freq in (1e9, 2e9):
+        values = [freq]
+        for row in range(3):
+            for column in range(3):
+                values += [s3[row, column].real, s3[row, column].imag]
+        lines.append(" ".join(f"{value:.9e}" for value in values))
+    path.write_text("\n".join(lines) + "\n")
+
+    freqs, s2 = read_two_port(path)
+    assert freqs == pytest.approx([1e9, 2e9])
+    assert s2[:, 1, 0] == pytest.approx([1, 1])
+    assert s2[:, 0, 0] == pytest.approx([0, 0])
+
+
+def test_read_two_port_missing_table_fails(tmp_path):
+    with pytest.raises(ValueError, match="cannot read"):
+        read_two_port(tmp_path / "sparam.txt")
