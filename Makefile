@@ -1,5 +1,13 @@
 # Jabex flow: sizing tables, tests, benches and sign-off
-PYTHON ?= python3
+
+# Every target runs in a virtual environment of its own, made by the first python3 on PATH, so
+# that a distribution's externally managed Python needs no system-wide install. signoff runs the
+# benches' scripts as python3, so the environment goes first on PATH.
+SYSTEM_PYTHON ?= python3
+VENV := $(CURDIR)/build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(VENV)/bin:$(PATH)
+
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
@@ -8,8 +16,10 @@ STAMP := build/.setup
 setup: $(STAMP)
 
 $(STAMP): requirements.txt
+	@mkdir -p build
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@mkdir -p build && touch $@
+	touch $@
 
 gmid: $(STAMP)
 	$(PYTHON) sizing/gmid.py
@@ -40,16 +50,25 @@ $(LAYOUT_STAMP): layout/requirements.txt
 layout: $(LAYOUT_STAMP)
 	$(LAYOUT_PYTHON) layout/pa_core.py
 
-# Magic's extraction, with its single fingers merged so that the power benches run in minutes
-extract: layout
+# Magic's extraction with its identical single fingers merged into m-multiplied instances, so
+# that the power benches run in minutes. The whole amplifier is then simulated on Magic's own
+# netlist and on the merged one (operating point, S-parameters from 1 to 4 GHz at typ), and the
+# merge fails unless the two agree.
+EQUIVALENCE := build/equivalence
+
+extract: $(STAMP) layout
 	signoff extract signoff/pa_core.toml pa_cell pa_driver
 	@mkdir -p build/merged
 	for cell in pa_cell pa_driver; do \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	signoff sim $(CONFIG) equivalence --corner typ -D netlist=extracted --out $(EQUIVALENCE)/extracted
+	signoff sim $(CONFIG) equivalence --corner typ -D netlist=merged --out $(EQUIVALENCE)/merged
+	$(PYTHON) bench/equivalence.py $(EQUIVALENCE)/extracted/spec/equivalence/typ \
+	    $(EQUIVALENCE)/merged/spec/equivalence/typ
 
 # KLayout's device extraction of the drawn cells, compared with their schematics by netgen
-lvs-klayout: layout
+lvs-klayout: $(STAMP) layout
 	LAYOUT_PYTHON=$(LAYOUT_PYTHON) $(PYTHON) layout/lvs_klayout.py
 
 layout-png: layout
@@ -58,9 +77,9 @@ layout-png: layout
 # Datasheet curves and table from the last signoff run of $(CONFIG), and the layout pictures
 DOC_STAMP := build/.doc-setup
 
-$(DOC_STAMP): doc/requirements.txt
+$(DOC_STAMP): $(STAMP) doc/requirements.txt
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r doc/requirements.txt
-	@mkdir -p build && touch $@
+	touch $@
 
 datasheet: $(STAMP) $(DOC_STAMP) layout-png
 	MPLCONFIGDIR=$(CURDIR)/build/matplotlib $(PYTHON) doc/datasheet.py --run build/signoff/jabex

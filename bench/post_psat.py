@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
-                           fundamental_power_dbm, mean_over_window, pae_pct, value_at_peaks)
+                           fundamental_power_dbm, mean_over_window, pae_pct, parting_pct,
+                           resistor_power_w, value_at_peaks)
 from measure.spicedata import read_wrdata  # noqa: E402
 
 F0 = 2.4e9
@@ -18,6 +19,7 @@ DRIFT_LIMIT_DB = 0.1    # the window before it must agree this well
 QUIET_END = 1.9e-9      # drive starts at 2 ns
 R_LOAD = 50.0
 R_SOURCE = 100.0
+R_ISOLATION = 50.0      # pa_xfmr's isolation resistors between the cells, nominal
 
 CELLS = ("a", "b")
 SIDES = (("p", "sp"), ("n", "sn"))
@@ -78,6 +80,13 @@ def main(folder):
             gate_swing = min(gate_swing, abs(fundamental_amplitude(t, gate, F0, PERIODS)))
             drain_swing = min(drain_swing, abs(fundamental_amplitude(t, drain, F0, PERIODS)))
 
+    # The straps between these nodes and the resistors carry equal currents in balanced cells.
+    isolation = sum(resistor_power_w(t, table[f"v(xdut.d{side}a_c)"], table[f"v(xdut.d{side}b_c)"],
+                                     R_ISOLATION, F0, PERIODS) for side, _ in SIDES)
+
+    parting = parting_pct(t, [(table[f"v(xdut.dp{cell}_c)"], table[f"v(xdut.dn{cell}_c)"]) for cell in CELLS],
+                          F0, PERIODS)
+
     print(f"pout_dbm = {pout_dbm:.4f}")
     print(f"pae_pct = {pae_pct(p_out, p_in, p_dc):.4f}")
     print(f"pdc_mw = {1e3 * p_dc:.4f}")
@@ -94,6 +103,8 @@ def main(folder):
     print(f"knee_v = {knee:.4f}")
     print(f"vds_lv_max_v = {vds_lv:.4f}")
     print(f"vds_hv_max_v = {vds_hv:.4f}")
+    print(f"isolation_mw = {1e3 * isolation:.5f}")
+    print(f"parting_pct = {parting:.4f}")
 
 
 if __name__ == "__main__":

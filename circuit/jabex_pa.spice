@@ -5,8 +5,8 @@
 Xdrv RFIN_P RFIN_N drv_p drv_n vbn vbin vddd vssd pa_driver
 Xcella drv_p drv_n gpa gna dpa_c dna_c VDD_PA vssa pa_cell
 Xcellb drv_p drv_n gpb gnb dpb_c dnb_c VDD_PA vssb pa_cell
-Xtanka gpa gna vb pa_tank
-Xtankb gpb gnb vb pa_tank
+Xtanka gpa gna vb VSS pa_tank
+Xtankb gpb gnb vb VSS pa_tank
 Xnet dpa dna dpb dnb VDD_PA RFOUT VSS pa_xfmr
 Xbias EN vbn vbin vb VDD VDD_PA VSS pa_bias
 

@@ -27,10 +27,11 @@ XMinj VGP SUP VSS VSS sg13_lv_nmos w=1u l=0.5u ng=1
 XMsoff SUP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * VB replica of the whole stack, 1/60 of one side of a cell
-* 14 core currents (140 uA at typ) ask for about 9 mA per common-source device.
+* 24 core currents (240 uA at typ) ask for about 14 mA per common-source device. The deeper
+* class AB makes up for the gate swing that the drawn core's full gate capacitance costs.
 * The lv gate is tied to the top of the stack, so the replica fits under VDD at
 * slow_cold, and the quiescent point is one that the cascode can carry.
-XMpvb VB VGP VDD VDD sg13_lv_pmos w=280u l=1u ng=56 $ 14 times XMp2
+XMpvb VB VGP VDD VDD sg13_lv_pmos w=480u l=1u ng=96 $ 24 times XMp2
 XMvbh VB VDD_PA VBM VSS sg13_hv_nmos w=50u l=0.45u ng=5 $ 5 x 10 um, as one unit of the cascode
 XMvbl VBM VB VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2 $ 2 x 5 um, as the common-source finger
 XCvb VB VSS cap_cmim w=75u l=75u $ 8.4 pF, even-harmonic return of the gate inductors

@@ -1,9 +1,9 @@
 * pa_cell: cascode push-pull power cell, class AB
 .subckt pa_cell INP INN GP GN DP DN VDD_PA VSS
 
-* series element of the interstage L-section, 0.33 pF per side
-XCcp INP GP cap_cmim w=14u l=14u
-XCcn INN GN cap_cmim w=14u l=14u
+* series element of the interstage L-section, 0.44 pF per side
+XCcp INP GP cap_cmim w=17u l=17u
+XCcn INN GN cap_cmim w=17u l=17u
 
 * common-source devices, 120 x 5 um
 * Ron*W 951 ohm um at VGS 1.1 V, VDS 0.05 V, slow_hot: 1.6 ohm, a third of the stack.

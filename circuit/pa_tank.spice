@@ -2,14 +2,26 @@
 * The kit has no inductor model, so each half is an ideal L with its loss as a series R
 * that gives Q = 8 at 2.4 GHz, like the windings of pa_xfmr. The halves are uncoupled.
 
-.subckt pa_tank GP GN VB
-* 9 nH across the gates resonates the 0.5 pF of gate capacitance and, with the 0.33 pF
-* series capacitors of pa_cell, lifts the driver's 85 ohm per side to about 270 ohm
-.param lt=9n qt=8 f0=2.4g
+.subckt pa_tank GP GN VB VSS
+* 5.4 nH across the gates resonates the drawn core's gate capacitance (0.72 pF per lv device,
+* about 0.95 pF with the cascode's Miller effect) with the 0.44 pF series capacitors of pa_cell,
+* so that the small-signal gain peaks at the band centre, 2.44 GHz, at typ
+.param lt=5.4n qt=8 f0=2.4g
 .param lh={lt/2} rh={6.2831853*f0*lh/qt}
 
 La GP ta {lh}
 Ra ta VB {rh}
 Lb VB tb {lh}
 Rb tb GN {rh}
+
+* spiral self-capacitance, an estimate
+* A 3-turn octagon of 8 um TopMetal2 about 315 um across gives 5.4 nH (modified Wheeler
+* formula) on about 23000 um2 of winding. The dielectric stack from TopMetal2 to the
+* substrate is about 5 aF/um2 (the series sum of SG13G2 Process Specification, section 2.17),
+* doubled for fringe, so 230 fF in all. With the centre tap quiet, a third of each half's
+* 115 fF acts at its end, 40 fF. The turns add about 30 fF across each half.
+XCea GP VSS cparasitic c=40f
+XCeb GN VSS cparasitic c=40f
+XCta GP VB cparasitic c=30f
+XCtb VB GN cparasitic c=30f
 .ends pa_tank

@@ -38,6 +38,14 @@ XCp1b P1N VSS cap_cmim w=36u l=36u
 XCp2a P2P VSS cap_cmim w=36u l=36u
 XCp2b P2N VSS cap_cmim w=36u l=36u
 
+* isolation between the two cells, 50 ohm from each drain to its twin in the other cell
+* Balanced cells put no current through them, at the fundamental or any even harmonic. They
+* damp only what differs between the cells, which the series secondaries do not load: with
+* device mismatch the drains' common mode grew in antiphase between the cells, and the two
+* differential swings drifted apart, so the halves parted at 2.4 GHz.
+XRisop P1P P2P VSS rppd w=10u l=1.65u
+XRison P1N P2N VSS rppd w=10u l=1.65u
+
 * series output capacitor, 1.95 pF
 XCout sec OUT cap_cmim w=36u l=36u
 

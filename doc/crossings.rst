@@ -4,8 +4,11 @@ Corner crossings
 The four sign-off corners keep the process, the supplies, the temperature and the passives moving
 together. The ranges also allow them to cross, so each block's shortest bench was run once at the
 crossings below, outside CI. The decks are the sign-off benches (``bias``, ``network``, ``sparam``
-and ``psat``, the last run to its standard 30 ns) on the schematics, with the models and the
-supplies set by hand for each crossing.
+and ``psat``, the last run to its standard 30 ns) as ``signoff sim`` writes them, on the drawn
+core's extraction (merged by ``m``) with the other blocks' schematics, run again with the models
+and the supplies set by hand for each crossing. The circuits are those of the README's results
+(5.4 nH interstage, 0.44 pF coupling capacitors, 24 core currents for VB, isolation resistors in
+``pa_xfmr``).
 
 .. list-table::
    :header-rows: 1
@@ -57,45 +60,50 @@ Results
      - Network efficiency (%)
      - Load at each primary (ohm)
    * - fast, hot, low supply
-     - 16.91
-     - 25.61
-     - 17.56
-     - 1.0173
+     - 17.24
+     - 27.54
+     - 20.51
+     - 1.0162
      - 0.00003
-     - 0.475
+     - 0.538
      - 64.25
      - 65.8
    * - fast against wcs passives
-     - 20.16
-     - 33.12
-     - 18.62
-     - 1.0141
+     - 20.05
+     - 33.91
+     - 21.05
+     - 1.0133
      - 0.00013
-     - 0.501
+     - 0.540
      - 64.68
      - 62.4
    * - slow hot against bcs passives
-     - 16.53
-     - 23.42
-     - 18.03
-     - 1.0220
-     - 0.00000
-     - 0.609
+     - 16.86
+     - 26.36
+     - 20.98
+     - 1.0204
+     - 0.00001
+     - 0.680
      - 63.60
      - 69.7
    * - slow cold against bcs passives
-     - 18.00
-     - 30.61
-     - 17.72
-     - 1.0221
-     - 0.00002
-     - 0.628
+     - 17.99
+     - 34.11
+     - 21.29
+     - 1.0205
+     - 0.00003
+     - 0.672
      - 63.58
      - 69.7
 
-Every block works at every crossing and every row holds. The closest are the fast, hot and
-low-supply crossing, where the fast process and 125 C lower VB to 0.475 V and the gates swing
-only 0.46 V, so Psat is 16.91 dBm, and slow against bcs passives, where the lighter load and the
-highest VB (0.609 V, 55 mA of quiescent drain current) give the lowest PAE, 23.42 %. No crossing
-missed a row, so none was added as a row of its own. The peak drain-source voltages stay under
-0.94 V on the lv devices and 2.42 V on the hv devices.
+Every block works at every crossing and every row holds. The closest to the Psat row is slow and
+hot against bcs passives, 16.86 dBm, where the lighter load (69.7 ohm) caps the swing. The fast,
+hot, low-supply crossing has the smallest gate swing (0.39 V), because the fast process at 125 C
+lowers VB to 0.538 V, and still gives 17.24 dBm. The lowest PAE is 26.36 %, at slow and hot
+against bcs passives. No crossing missed a row, so none was added as a row of its own. The peak
+drain-source voltages stay under 0.99 V on the lv devices and 2.20 V on the hv devices, both at
+the fast process against wcs passives.
+
+The first drawn core's crossings, run on the schematics before the layout existed, gave 16.91 dBm
+at the fast, hot, low-supply crossing and 23.42 % at slow and hot against bcs passives. Those
+figures described neither the drawn core nor the ``ng`` merge, and are replaced by the table above.

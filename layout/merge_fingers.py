@@ -1,17 +1,18 @@
 #!/usr/bin/env python3
-"""Merge the single-finger transistors of Magic's extraction into ten-finger instances."""
+"""Merge the parallel single fingers of Magic's extraction into m-multiplied instances."""
 
 import re
 import sys
 from collections import OrderedDict
 
-# Ten fingers is the drawn cascode unit. The kit's hv model adds its gate resistance once per
-# instance, so each merged instance carries the resistance of one drawn unit.
-FINGERS = 10
+# Only fingers that are the same in every respect, terminals and junction areas included, share
+# an instance, and the instance is m single fingers. Never ng: the kit's lv model divides its
+# outer fringe capacitance (cfrw) by ng, so an ng merge drops most of that gate capacitance.
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
 NUMBER = re.compile(r"([-+0-9.eE]+)(meg|[tgkmunpfa]?)$", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18, "": 1.0}
+GEOMETRY = ("w", "l", "ad", "pd", "as", "ps")
 
 
 def number(text):
@@ -38,27 +39,31 @@ def finger(line):
     values = dict(word.split("=", 1) for word in words[1:] if "=" in word)
     if len(nodes) != 5:
         raise ValueError(f"expected four nodes and a model: {line}")
-    for key in ("w", "l", "as", "ad", "ps", "pd"):
+    for key in GEOMETRY:
         if key not in values:
             raise ValueError(f"no {key} on: {line}")
+        number(values[key])
     if values.get("ng", "1") not in ("1", "1.0") or values.get("m", "1") not in ("1", "1.0"):
         raise ValueError(f"not a single finger: {line}")
     return (words[0], *nodes, values)
 
 
 def merge(lines):
-    """The subcircuit's lines with parallel fingers merged into ten-finger instances."""
+    """The subcircuit's lines with identical parallel fingers merged into m-multiplied instances."""
     groups = OrderedDict()
     kept = []
     for line in lines:
         words = line.split()
         if words and words[0][0] in "Xx" and any(MOS.fullmatch(word) for word in words[1:6]):
-            name, drain, gate, source, body, model, values = finger(line)
-            key = (model.lower(), values["l"], values["w"], values.get("pre_layout", ""),
-                   gate, body, frozenset((drain, source)))
-            groups.setdefault(key, []).append((drain, source, values))
-            if len(groups[key]) == 1:
+            _, drain, gate, source, body, model, values = finger(line)
+            others = tuple(sorted((key, value) for key, value in values.items()
+                                  if key not in GEOMETRY + ("ng", "m")))
+            key = (model, drain, gate, source, body,
+                   tuple(number(values[name]) for name in GEOMETRY), others)
+            if key not in groups:
+                groups[key] = {"count": 0, "values": values}
                 kept.append(key)
+            groups[key]["count"] += 1
         else:
             kept.append(line)
     if not groups:
@@ -69,25 +74,13 @@ def merge(lines):
         if isinstance(item, str):
             out.append(item)
             continue
-        model, length, width, pre_layout, gate, body, _ = item
-        fingers = groups[item]
-        for start in range(0, len(fingers), FINGERS):
-            chunk = fingers[start:start + FINGERS]
-            drain = chunk[0][0]
-            source = chunk[0][1]
-            area = {drain: 0.0, source: 0.0}
-            perimeter = {drain: 0.0, source: 0.0}
-            for this_drain, this_source, values in chunk:
-                area[this_drain] += number(values["ad"])
-                perimeter[this_drain] += number(values["pd"])
-                area[this_source] += number(values["as"])
-                perimeter[this_source] += number(values["ps"])
-            total = number(width) * len(chunk)
-            extra = f" pre_layout={pre_layout}" if pre_layout else ""
-            out.append(f"XM{count} {drain} {gate} {source} {body} {model} w={total:.6g} l={length} "
-                       f"ng={len(chunk)} ad={area[drain]:.6g} pd={perimeter[drain]:.6g} "
-                       f"as={area[source]:.6g} ps={perimeter[source]:.6g}{extra}")
-            count += 1
+        model, drain, gate, source, body, _, others = item
+        values = groups[item]["values"]
+        geometry = " ".join(f"{name}={values[name]}" for name in GEOMETRY)
+        extra = "".join(f" {name}={value}" for name, value in others)
+        out.append(f"XM{count} {drain} {gate} {source} {body} {model} {geometry} ng=1 "
+                   f"m={groups[item]['count']}{extra}")
+        count += 1
     return out
 
 
@@ -97,7 +90,7 @@ def main(source, target):
         raise ValueError(f"{source} holds no .subckt")
     merged = merge(lines)
     with open(target, "w") as handle:
-        handle.write("* fingers merged by layout/merge_fingers.py\n" + "\n".join(merged) + "\n")
+        handle.write("* fingers merged by m, by layout/merge_fingers.py\n" + "\n".join(merged) + "\n")
 
 
 if __name__ == "__main__":

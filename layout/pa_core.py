@@ -118,7 +118,8 @@ def pcell_specs():
         "hv_cg": ("nmosHV", {"w": "100u", "l": "0.45u", "ng": 10}, mos + [THICKOX]),
         "lv_pair": ("nmos", {"w": "120u", "l": "0.13u", "ng": 24}, mos),
         "lv_tail": ("nmos", {"w": "575u", "l": "0.26u", "ng": 115}, mos),
-        "mim_14": ("cmim", {"w": "14u", "l": "14u"}, [(36, 0), METAL5, TOPMETAL1]),
+        "mim_couple": ("cmim", {"w": f"{Cell.couple_side:g}u", "l": f"{Cell.couple_side:g}u"},
+                       [(36, 0), METAL5, TOPMETAL1]),
         "mim_60": ("cmim", {"w": "60u", "l": "60u"}, [(36, 0), METAL5, TOPMETAL1]),
         "mim_75": ("cmim", {"w": "75u", "l": "75u"}, [(36, 0), METAL5, TOPMETAL1]),
         "rhigh_gc": ("rhigh", {"w": "1u", "l": "3.3u"}, [(128, 0), GATPOLY, CONT]),
@@ -303,6 +304,7 @@ class Cell:
     # around the array
     gc_stack = (168.0, 176.0)
     couple_x = 186.0             # inner edge of the coupling capacitors
+    couple_side = 17.0           # 0.44 pF, the interstage's series element
     couple_y = -4.5
     mim_pitch = 77.0
     bypass_top = -11.0
@@ -482,11 +484,12 @@ def draw_cell(cells):
 
     # coupling capacitors, bottom plate on the gate band
     for sign, port, gate in ((-1, "INP", "GP"), (1, "INN", "GN")):
-        x = sign * (c.couple_x + 7.0) - 7.0
-        d.place(cells["mim_14"], x, c.couple_y)
+        half = c.couple_side / 2
+        x = sign * (c.couple_x + half) - half
+        d.place(cells["mim_couple"], x, c.couple_y)
         inner = sign * (c.couple_x - 0.6)
         d.metal("M5", sign * (c.edge - 1), c.gate_m5[0], inner, c.gate_m5[1])
-        d.pin("TM1", port, x + 3.0, c.couple_y + 3.0, x + 11.0, c.couple_y + 11.0)
+        d.pin("TM1", port, x + 3.0, c.couple_y + 3.0, x + c.couple_side - 3.0, c.couple_y + c.couple_side - 3.0)
         d.pin("M5", gate, sign * (c.couple_x - 4.0), c.gate_m5[0], sign * (c.couple_x - 2.0), c.gate_m5[1])
 
     d.pin("TM1", "VSS", -5.0, c.vss_tm1[0], 5.0, c.vss_tm1[1])

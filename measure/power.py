@@ -77,6 +77,40 @@ def mean_over_window(t, y, f0, periods):
     return float(area / (times[-1] - times[0]))
 
 
+def resistor_power_w(t, v_a, v_b, resistance, f0, periods):
+    """Mean power in a resistor between nodes a and b over the last whole periods."""
+    if not resistance > 0:
+        raise ValueError(f"resistance must be positive, got {resistance}")
+    difference = _signal(t, v_a) - _signal(t, v_b)
+    return mean_over_window(t, difference ** 2, f0, periods) / resistance
+
+
+def parting_pct(t, cells, f0, periods):
+    """How far the halves and the cells of a push-pull stage part, in % of the wanted swing.
+
+    cells holds one (positive drain, negative drain) pair of records per cell. The result is
+    the largest of each cell's common-mode fundamental against its differential one, and the
+    difference between the cells' differential fundamentals (as phasors) against their mean.
+    """
+    if len(cells) < 1:
+        raise ValueError("no cells given")
+    differential = []
+    worst = 0.0
+    for positive, negative in cells:
+        positive, negative = _signal(t, positive), _signal(t, negative)
+        wanted = fundamental_amplitude(t, positive - negative, f0, periods)
+        if abs(wanted) == 0:
+            raise ValueError("a cell has no differential fundamental")
+        common = fundamental_amplitude(t, (positive + negative) / 2, f0, periods)
+        worst = max(worst, 100.0 * abs(common) / abs(wanted))
+        differential.append(wanted)
+    mean = sum(abs(value) for value in differential) / len(differential)
+    for first in differential:
+        for second in differential:
+            worst = max(worst, 100.0 * abs(first - second) / mean)
+    return worst
+
+
 def value_at_peaks(t, reference, signal, f0, periods):
     """Mean of signal at the maximum of reference in each of the last whole periods.
 

@@ -21,22 +21,44 @@ def instance(line):
     return words[1:6], dict(word.split("=") for word in words[6:])
 
 
-def test_fingers_merge_in_tens_with_areas_per_node():
-    lines = [line for line in merged_lines() if line.startswith("XM")]
-    assert len(lines) == 3
-    nodes, values = instance(lines[0])
-    assert nodes == ["D", "G", "S", "B", "sg13_hv_nmos"]
-    assert float(values["w"]) == pytest.approx(100e-6)
-    assert values["ng"] == "10"
-    # X1 is drawn the other way round, so its 3.4 pF source area lands on D
-    assert float(values["ad"]) == pytest.approx(9 * 1.9e-12 + 3.4e-12)
-    assert float(values["as"]) == pytest.approx(10 * 1.9e-12)
-    assert float(values["pd"]) == pytest.approx(9 * 10.38e-6 + 20.68e-6)
+def instances():
+    return [instance(line) for line in merged_lines() if line.startswith("XM")]
 
-    nodes, values = instance(lines[1])
-    assert values["ng"] == "2" and float(values["w"]) == pytest.approx(20e-6)
-    nodes, values = instance(lines[2])
-    assert nodes[-1] == "sg13_lv_nmos" and values["ng"] == "1"
+
+def test_identical_fingers_become_one_instance_of_m_single_fingers():
+    nodes, values = instances()[0]
+    assert nodes == ["D", "G", "S", "B", "sg13_hv_nmos"]
+    assert values["m"] == "11" and values["ng"] == "1"
+    assert float(merge_fingers.number(values["w"])) == pytest.approx(10e-6)
+    # each finger keeps its own junction areas; m multiplies them in the model
+    assert merge_fingers.number(values["ad"]) == pytest.approx(1.9e-12)
+    assert merge_fingers.number(values["ps"]) == pytest.approx(10.38e-6)
+    assert values["pre_layout"] == "0"
+
+
+def test_a_finger_drawn_the_other_way_round_keeps_its_own_areas():
+    nodes, values = instances()[1]
+    assert nodes == ["S", "G", "D", "B", "sg13_hv_nmos"]
+    assert values["m"] == "1"
+    assert merge_fingers.number(values["as"]) == pytest.approx(3.4e-12)
+    assert merge_fingers.number(values["ad"]) == pytest.approx(1.9e-12)
+
+
+def test_other_models_and_sizes_stay_apart():
+    nodes, values = instances()[2]
+    assert nodes == ["S", "G", "B", "B", "sg13_lv_nmos"]
+    assert values["m"] == "1" and values["l"] == "0.13u"
+    assert len(instances()) == 3
+
+
+def test_total_width_is_kept():
+    total = sum(merge_fingers.number(values["w"]) * int(values["m"])
+                for nodes, values in instances() if nodes[-1] == "sg13_hv_nmos")
+    assert total == pytest.approx(120e-6)
+
+
+def test_no_merge_into_ng():
+    assert all(values["ng"] == "1" for _, values in instances())
 
 
 def test_other_elements_are_kept():
@@ -46,17 +68,12 @@ def test_other_elements_are_kept():
     assert lines[-1].startswith(".ends")
 
 
-def test_total_width_is_kept():
-    total = sum(float(instance(line)[1]["w"]) for line in merged_lines()
-                if line.startswith("XM") and "hv" in line)
-    assert total == pytest.approx(120e-6)
-
-
 @pytest.mark.parametrize("bad", [
     "X0 D G S sg13_hv_nmos ad=1.9p pd=10u as=1.9p ps=10u w=10u l=0.45u",
     "X0 D G S B sg13_hv_nmos ad=1.9p pd=10u as=1.9p w=10u l=0.45u",
     "X0 D G S B sg13_hv_nmos ad=1.9x pd=10u as=1.9p ps=10u w=10u l=0.45u",
     "X0 D G S B sg13_hv_nmos ad=1.9p pd=10u as=1.9p ps=10u w=10u l=0.45u ng=4",
+    "X0 D G S B sg13_hv_nmos ad=1.9p pd=10u as=1.9p ps=10u w=10u l=0.45u m=2",
 ])
 def test_garbled_fingers_fail(bad):
     with pytest.raises(ValueError):

@@ -8,7 +8,7 @@ import pytest
 
 from measure.power import (available_power_w, dc_power_w, density_at, fundamental_amplitude,
                            fundamental_power_dbm, mean_over_window, noise_dbm_per_hz, pae_pct,
-                           value_at_peaks)
+                           parting_pct, resistor_power_w, value_at_peaks)
 from measure.spicedata import read_wrdata
 
 F0 = 2.4e9
@@ -183,3 +183,66 @@ def test_noise_density_at_f0():
     assert density_at(freqs, density, 2.45e9) == pytest.approx(4e-9)
     with pytest.raises(ValueError, match="misses"):
         density_at(freqs, density, 2.6e9)
+
+
+def test_resistor_power_of_a_known_difference():
+    t = uneven_time()
+    common = 1.5 + 1.2 * np.sin(OMEGA * t) + 0.3 * np.sin(2 * OMEGA * t)
+    twin = common + 0.1 * np.sin(OMEGA * t + 0.7)
+    # 0.1 V peak across 50 ohm is 0.1 mW, whichever node comes first
+    assert resistor_power_w(t, twin, common, 50.0, F0, 12) == pytest.approx(1e-4, rel=1e-3)
+    assert resistor_power_w(t, common, twin, 50.0, F0, 12) == pytest.approx(1e-4, rel=1e-3)
+    assert resistor_power_w(t, twin, common, 25.0, F0, 12) == pytest.approx(2e-4, rel=1e-3)
+    assert resistor_power_w(t, common, common, 50.0, F0, 12) == 0.0
+
+
+def test_resistor_power_rejects_bad_input():
+    t = uneven_time()
+    v = np.sin(OMEGA * t)
+    with pytest.raises(ValueError):
+        resistor_power_w(t, v, v, 0.0, F0, 12)
+    with pytest.raises(ValueError):
+        resistor_power_w(t[:10], v[:10], v[:10], 50.0, F0, 12)
+
+
+def push_pull(t, swing, common=0.0, phase=0.0):
+    wanted = swing / 2 * np.sin(OMEGA * t + phase)
+    shared = common * np.sin(OMEGA * t + 1.1) + 0.2 * np.cos(2 * OMEGA * t)
+    return 1.5 + wanted + shared, 1.5 - wanted + shared
+
+
+def test_parting_of_balanced_cells_is_zero():
+    t = uneven_time()
+    cell = push_pull(t, 2.0)
+    assert parting_pct(t, [cell, cell], F0, 12) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_parting_sees_common_mode_in_either_cell():
+    t = uneven_time()
+    # 0.1 V of common mode on a 2 V differential swing is 5 %
+    quiet, noisy = push_pull(t, 2.0), push_pull(t, 2.0, common=0.1)
+    assert parting_pct(t, [noisy, quiet], F0, 12) == pytest.approx(5.0, rel=1e-3)
+    assert parting_pct(t, [quiet, noisy], F0, 12) == pytest.approx(5.0, rel=1e-3)
+    louder = push_pull(t, 2.0, common=0.2)
+    assert parting_pct(t, [noisy, louder], F0, 12) == pytest.approx(10.0, rel=1e-3)
+
+
+def test_parting_sees_cells_that_differ_in_swing_or_phase():
+    t = uneven_time()
+    # 2.2 V against 1.8 V is 0.4 V on a mean of 2 V, 20 %, in both orders
+    assert parting_pct(t, [push_pull(t, 2.2), push_pull(t, 1.8)], F0, 12) == pytest.approx(20.0, rel=1e-3)
+    assert parting_pct(t, [push_pull(t, 1.8), push_pull(t, 2.2)], F0, 12) == pytest.approx(20.0, rel=1e-3)
+    # equal swings 0.1 rad apart differ by 2 sin(0.05) of the swing
+    turned = parting_pct(t, [push_pull(t, 2.0), push_pull(t, 2.0, phase=0.1)], F0, 12)
+    assert turned == pytest.approx(100 * 2 * math.sin(0.05), rel=1e-3)
+
+
+def test_parting_rejects_bad_input():
+    t = uneven_time()
+    with pytest.raises(ValueError):
+        parting_pct(t, [], F0, 12)
+    flat = (np.full(t.size, 1.5), np.full(t.size, 1.5))
+    with pytest.raises(ValueError):
+        parting_pct(t, [flat], F0, 12)
+    with pytest.raises(ValueError):
+        parting_pct(t[:10], [push_pull(t[:10], 2.0)], F0, 12)

@@ -33,6 +33,17 @@ Every row of the specification is met, and `signoff/pending` is empty. The stret
 
 The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its fingers merged, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1).
 
+### Schematic against extraction
+
+The schematics predict the drawn core only roughly, because the three netlists of `pa_cell` and `pa_driver` differ in their capacitance. At typ, with the same circuits around them:
+
+| Netlist of pa_cell and pa_driver | Gain at 2.4 GHz | Psat | PAE |
+|---|---|---|---|
+| schematic (one instance of 120 fingers per lv device, estimated wiring) | SCH_GAIN dB | SCH_PSAT dBm | SCH_PAE % |
+| extraction (Magic's, merged by `m`, what every row uses) | EXT_GAIN dB | EXT_PSAT dBm | EXT_PAE % |
+
+The schematic and the extraction differ in three ways. The kit's lv model divides its outer fringe capacitance by the finger count, so the schematic's 120-finger device keeps 1/120 of it, where the extraction's single fingers keep all of it (about 0.2 pF more on each gate, half of it to the drain). The kit's pre-layout adders (`pre_layout=1`, the schematic's default) lengthen the overlap and add fringe to the hv device, which the extraction leaves to Magic. The schematic's wiring is estimated with `cparasitic`, where the extraction has Magic's wiring capacitance and 300 single hv fingers a side, each with the model's own gate resistance. The interstage is tuned on the extraction, so on the schematic the lighter gates resonate above the band and the gain is lower. A designer can take the schematic as about SCH_DELTA dB off in gain and within SCH_PDELTA dB in Psat at typ, and should tune on the extraction. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --schematic` and from the run of the results above.
+
 ### Budget against measured
 
 | Quantity | Budget, typ | Measured, typ | Budget, slow_hot | Measured, slow_hot |
@@ -74,7 +85,7 @@ Everything here is transistor level on the kit's devices. The transformers and t
 
 ### Power cells
 
-Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 9 mA (36 mA on VDD_PA for all four at typ), a tenth of its peak.
+Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 14 mA at typ (IQ_TYP mA on VDD_PA for all four), about a sixth of its peak. The first drawn core idled at 9 mA. On the drawn core's extraction the gates swing less (see the interstage), and at slow_hot the stage is then partly current-limited, so the deeper class AB buys back Psat there (0.3 dB at slow_hot from 14 to 24 core currents in the bias) at no cost in PAE at Psat.
 
 The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.23 V at typ and 0.42 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
 
@@ -82,19 +93,21 @@ The kit's hv model adds its 35 ohm gate resistance once per instance. The cascod
 
 ### Interstage
 
-The cells' gates are resonated by `pa_tank`, a centre-tapped 9 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap. With the cell's 0.33 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance.
+The cells' gates are resonated by `pa_tank`, a centre-tapped 5.4 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap. With the cell's 0.44 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance. It is tuned on the drawn core's extraction so that the small-signal gain peaks at the band centre, 2.44 GHz, at typ. The kit has no inductor model, so `pa_tank` is an ideal inductor with its loss as a series resistance and an estimate of a real spiral's self-capacitance (40 fF from each end to VSS and 30 fF across each half, for a 3-turn TopMetal2 octagon about 315 um across; the basis is given beside it in `circuit/pa_tank.spice`).
 
-The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver takes 16.5 mW at typ (a 230-unit tail, about 14 mA) and the gates swing 0.55 V at typ and 0.53 V at slow_hot. The driver's outputs swing 0.48 V peak per side at typ and come within 0.15 V of ground at their minimum, which is the headroom of a resistive pull-up on 1.08 V (`doc/failures/driver_headroom.rst`).
+The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver keeps its 230-unit tail (about 14 mA) and 16 mW at typ. On the drawn core each 600 um common-source device presents about 0.72 pF, 0.29 pF of it to its drain, which is about 0.95 pF with the cascode's Miller effect. The tank's parallel resistance at Q = 8 is then lower than the first tuning assumed, and the gates swing GATE_TYP V at typ and GATE_SH V at slow_hot. The driver is drawn and was not enlarged. The cells' quiescent current was raised instead (see the power cells), because the stage is partly current-limited at slow_hot.
 
 ### Combiner
 
 Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.95 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.95 pF series capacitor with a 0.80 pF shunt capacitor at RFOUT sets the load: 65.8 ohm differential at each primary at typ, 62.4 ohm with the wcs capacitors and 69.7 ohm with bcs (`make network`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
 
+Two 50 ohm `rppd` resistors join each drain to its twin in the other cell (P1P to P2P, P1N to P2N). They isolate the cells as the resistor of a Wilkinson combiner does. Balanced cells put no current through them, at the fundamental or any even harmonic, so they cost nothing in the wanted mode, but they damp any difference between the two cells, which the series secondaries do not load. On the drawn core's extraction, without them, the mismatch samples at typ parted: the drains' common mode grew to about 1.2 V at 2.4 GHz in antiphase between the cells, and the two cells' differential swings drifted apart, so Psat fell by 1.3 to 1.5 dB and the 30 ns run did not settle. With them the samples settle within 0.1 dB of the nominal Psat, and the psat bench prints the power they take (`isolation_mw`). The common mode that both cells share is not damped by them.
+
 The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3 (the same windings tuned for their optimum of 52 ohm reached 65.8 % without the loss resistor), and loading them lighter than that optimum takes the rest.
 
 ### Bias
 
-A constant-gm core with an `rppd` resistor and a start-up sets the reference current. VB comes from a 1/60 replica of one side of a cell, an lv finger pair under an hv unit with its gate at VDD_PA, fed with 14 core currents and with the lv gate tied to the top of the stack. The quiescent point that it sets is then one that the cascode can carry, and it fits under VDD at slow_cold. VBN sets the driver tail as Vgs/R from a string of `rppd` of the driver load's width, so the load's DC drop holds over the corners, and VBIN is one diode-connected finger of the input pair. EN low pulls every output to VSS.
+A constant-gm core with an `rppd` resistor and a start-up sets the reference current. VB comes from a 1/60 replica of one side of a cell, an lv finger pair under an hv unit with its gate at VDD_PA, fed with 24 core currents and with the lv gate tied to the top of the stack. The quiescent point that it sets is then one that the cascode can carry, and it fits under VDD at slow_cold. VBN sets the driver tail as Vgs/R from a string of `rppd` of the driver load's width, so the load's DC drop holds over the corners, and VBIN is one diode-connected finger of the input pair. EN low pulls every output to VSS.
 
 ### Drawn core
 
@@ -118,7 +131,11 @@ The extraction that signoff simulates is capacitance only, so the script also co
 | pa_driver VSS | 0.182 |
 | pa_driver VDD | 0.132 |
 
-Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the parallel fingers of Magic's extraction into instances of ten, the size of the drawn cascode unit, with their junction areas summed on each node, and keeps every capacitor. `signoff/jabex.toml` names that netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
+Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell` and 326 in `pa_driver`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals in order, width, length and each junction area and perimeter) into instances of `m` single fingers, 16 in `pa_cell` and 14 in `pa_driver`, and keeps every capacitor. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. The two agree within EQ_I % and EQ_S dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
+
+The first drawn core was signed off on a merge into ten-finger instances (`ng=10`), which is not the drawn circuit. The kit's lv model divides its outer fringe capacitance by `ng`, so that merge lost about a third of the common-source gate capacitance, and its figures (19.24 dB of gain and 18.79 dBm at typ, 16.30 dBm and 25.2 % at slow_hot) were 5.4 dB and 3.3 dB better than the drawn core gave with the same tuning. `doc/failures/finger_merge.rst` has the record. Every figure in this README and the datasheet now comes from the `m` merge.
+
+The merged netlist gives Magic's single fingers their own gate resistance. The kit's hv model adds it once per instance, so Magic's netlist of 300 single cascode fingers a side carries a tenth of the gate resistance of the 30 drawn 10-finger units that the schematic simulates. That is how the layout extracts, and it is what the benches simulate.
 
 ### Model
 
@@ -152,14 +169,16 @@ The gain under swapped_secondary is that of a perfectly symmetric simulation, in
 
 The project needs `signoff`, the sign-off command installed on the design machines, together with ngspice, Magic, netgen, KLayout (with its Python module in `$PYTHON_EXE`) and the IHP SG13G2 PDK under `$PDK_ROOT`. `signoff run` judges every row of the specification at every corner, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`.
 
-On a fresh machine two commands do all of the set-up. The first runs the main job, the psat bench at the typical corner (with its mismatch samples and DC power points), on the drawn core's extraction. The second runs the tests of the measurement code.
+On a fresh machine two commands do all of the set-up. The first builds the layout and the merged extraction (with its equivalence run against Magic's own netlist) and runs the main job, the psat bench at the typical corner (with its mismatch samples and DC power points), on the drawn core's extraction. The second runs the tests of the measurement code.
 
 ```
 make layout extract psat
 make test
 ```
 
-Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model` and `make junctions` run the other benches at typ, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
+Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there.
+
+Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model` and `make junctions` run the other benches at typ, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
 
 ## Ports
 
