@@ -30,6 +30,7 @@ GAIN_BAND = (1e9, 4e9)
 ROWS = [
     ("psat", "Saturated output power, 5 dBm available drive", "Psat", "extraction"),
     ("psat_mismatch", "Psat over 10 mismatch samples, typ", "Psat", "extraction"),
+    ("parting", "Parting of the halves and cells over 10 mismatch samples, typ", "", "extraction"),
     ("pae", "Power-added efficiency at Psat", "PAE", "extraction"),
     ("pae_supply_cross", "PAE at Psat, supplies at opposite ends, slow_hot", "PAE", "extraction"),
     ("gain", "Small-signal gain at 2.4 GHz", "S21", "extraction"),

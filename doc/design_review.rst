@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before the circuits existed, and again after the first circuit and for
 the second cut. Each table keeps the failing cases that held, how severe each is, what was done
 about it, and the test or run that covers it. Where it stands is taken from the release run
-(``signoff run --release`` on ``signoff/jabex.toml`` and ``signoff/pa_core.toml``) that the
-README's results name, on the drawn core's extraction, unless a row says otherwise. A run of
-``.ci/run`` on a clean clone gave the same figures.
+(``signoff run --release`` on ``signoff/jabex.toml`` and ``signoff/pa_core.toml`` at commit
+4b0f8ba) that the README's results name, on the drawn core's extraction merged by ``m``, unless a
+row says otherwise.
 
 First review
 ------------
@@ -28,29 +28,29 @@ First review
        3 mm hv per side, about 5.3 ohm at slow_hot. The cascode is split into the 30 units
        that the layout draws, because the kit's hv gate resistance counts once per instance
        (``doc/failures/hv_gate_resistance.rst``).
-     - psat and pae at slow_hot and slow_cold. Met: 16.30 dBm and 25.22 % at slow_hot,
-       17.68 dBm and 32.26 % at slow_cold.
+     - psat and pae at slow_hot and slow_cold. Met: 16.46 dBm and 25.45 % at slow_hot,
+       17.67 dBm and 32.68 % at slow_cold.
    * - 2
      - The gain budget used the wrong output formula and only the gate-area capacitance, so
        slow_hot gain was about 14 dB.
      - serious
      - The gates are resonated by ``pa_tank``, so the driver sees a real load. The README
        compares budget and measured gain at typ and slow_hot.
-     - gain at every corner. Met, least 17.54 dB at slow_cold (17.66 dB at slow_hot).
+     - gain at every corner. Met, least 19.55 dB at slow_hot (19.74 dB at slow_cold).
    * - 3
      - At 0.1 GHz the output sees only Cout and two nearly shorted windings, so mu cannot
        exceed 1.001 at fast_cold.
      - serious
      - An ``rppd`` from RFOUT to VSS in ``pa_xfmr``, now 4 kohm (it was 2 kohm), which still
        bounds mu well above 1 at 0.1 GHz and takes 1.2 % of the output power.
-     - stability at every corner. Met, least 1.0135 at slow_hot, at 10 GHz.
+     - stability at every corner. Met, least 1.0133 at slow_hot, at 10 GHz.
    * - 4
      - A driver tail taken from the constant-gm current rises at 125 C and leaves the pair no
        headroom at 1.08 V.
      - serious
      - The tail is Vgs/R from a string of ``rppd`` of the driver load's width. The psat bench
        prints the driver output common mode, swing and minimum.
-     - psat at slow_hot and slow_cold. Met. The driver's outputs stay 0.10 V or more above
+     - psat at slow_hot and slow_cold. Met. The driver's outputs stay 0.15 V or more above
        ground at every corner (``drv_min_v``, least at slow_cold).
    * - 5
      - A 1:1 network with k = 0.6 and Q = 8 reaches 66 % only near 92 ohm, and PAE at
@@ -59,7 +59,7 @@ First review
      - 1.6 nH windings put the network's optimum at 52 ohm. The load is about 64 ohm, after
        two recorded attempts at 52 ohm missed PAE at slow_hot. The network bench prints the
        efficiency against the limit x/(1+sqrt(1+x))^2.
-     - pae at slow_hot. Met (25.22 %). ``make network``: 64.2 % against a limit of 66.1 %.
+     - pae at slow_hot. Met (25.45 %). ``make network``: 64.2 % against a limit of 66.1 %.
        The model prints the network's efficiency in the running amplifier at 5 dBm drive
        beside the same limit: 64.2 % at typ, 64.7 % at slow_hot.
    * - 6
@@ -68,20 +68,21 @@ First review
      - The model is split at the primaries. The driver and both cells are one block, swept into
        the network itself so that they see its impedance at every harmonic, and the network is
        a linear multi-port from its own ac run, one drain driven at a time.
-     - model_agreement at every corner. Met, 0.004 to 0.052 dB (the model reads low at every
-       corner, by 0.052 dB at most, at slow_hot).
+     - model_agreement at every corner. Met, 0.080 to 0.118 dB (the model reads low at every
+       corner, by 0.118 dB at most, at slow_cold).
    * - 7
      - slow_cold limits power too, because the hv threshold is highest there.
      - minor
      - slow_cold is simulated as a power corner, and the stage stays knee-limited there
-       (``knee_v`` 0.22 V).
-     - psat at slow_cold: 17.68 dBm, met. psat_spread: met, 1.06 dB (19.06 dBm at -40 C,
-       18.75 dBm at 27 C, 18.00 dBm at 125 C, typical process, VDD_PA 1.5 V).
+       (``knee_v`` 0.21 V).
+     - psat at slow_cold: 17.67 dBm, met. psat_spread: met, 0.96 dB (19.19 dBm at -40 C,
+       18.89 dBm at 27 C, 18.23 dBm at 125 C, typical process, VDD_PA 1.5 V).
    * - 8
      - The CI estimate left out the pdc points, the model's own runs and the faults.
      - minor
-     - The power benches simulate the extraction with its fingers merged (``make extract``),
-       because Magic's 840 single fingers made one psat run take longer than 15 minutes.
+     - The power benches simulate the extraction with its identical fingers merged by ``m``
+       (``make extract``), because Magic's 840 single fingers made one psat run take longer
+       than 15 minutes.
      - The CI log: the whole of ``.ci/run`` on a clean clone took 21 minutes 21 seconds on 8
        cores with the model and both circuit faults (spec rows 702 s, faults 305 s in
        ``signoff/jabex.toml``), against 9 to 13 minutes without them. The plan's 8 to 10
@@ -109,9 +110,9 @@ Second review
        0.25 V. The row ``bias_running`` (VB at least 0.3 V) was added. With the start-up
        device's gate tied to VSS in a scratch copy of the first circuit, ``signoff sim ...
        bias`` gave 100.09 % at slow_cold and 100.03 % at typ.
-     - bias_settle and bias_running at every corner. Met (0.00012 % and 0.520 V at worst).
+     - bias_settle and bias_running at every corner. Met (0.00013 % and 0.563 V at worst).
        The planted fault startup_open (the start-up injector's gate on VGN rather than SUP)
-       is caught by bias_settle at all four corners, 98.4 to 100.2 %.
+       is caught by bias_settle at all four corners, 98.3 to 100.2 %.
    * - 2
      - Capacitance-only extraction hides strap and via resistance, which would take PAE at
        slow_hot under 22 %.
@@ -121,13 +122,13 @@ Second review
        ``circuit/pa_straps.spice``, which ``jabex_pa`` places between the drawn cells and the
        transformer and ground: 0.208 ohm per side at 27 C. Magic's resistance extraction stays
        off.
-     - pae at slow_hot on the extraction with the straps. Met (25.22 %).
+     - pae at slow_hot on the extraction with the straps. Met (25.45 %).
    * - 3
      - A tail of (VDD - Vgs)/R grows with VDD, so PAE fails at high VDD with low VDD_PA.
      - serious
      - The tail reference is Vgs/R and does not follow VDD.
-     - ``pae_supply_cross``, PAE at slow_hot at all four supply combinations. Met, 25.22 %
-       to 28.95 %.
+     - ``pae_supply_cross``, PAE at slow_hot at all four supply combinations. Met, 25.45 %
+       to 29.27 %.
 
 Review of the second cut
 ------------------------
@@ -155,16 +156,17 @@ unless a row says otherwise.
        hv at slow_hot, 7.8 mW per side, cited in ``pa_cell``. The load was raised to about
        64 ohm after two recorded attempts at 52 ohm missed PAE at slow_hot
        (``doc/failures/pae_slow_hot_1.rst``, ``pae_slow_hot_2.rst``).
-     - pae at slow_hot and slow_cold. Met, 25.22 % and 32.26 %.
+     - pae at slow_hot and slow_cold. Met, 25.45 % and 32.68 %.
    * - 2
      - A resistive pull-up on 1.08 V cannot give a class-AB gate swing, so Psat at slow_hot is
        about 15.2 dBm.
      - serious
-     - ``pa_tank``, a centre-tapped 9 nH inductor (Q 8) at each cell's gates, with the cell's
-       0.33 pF coupling capacitors as the series element. The driver swings about 0.4 V per
-       side and takes 16.5 mW at typ. The psat bench prints ``drv_min_v`` and
+     - ``pa_tank``, a centre-tapped inductor (Q 8) at each cell's gates, with the cell's
+       coupling capacitors as the series element: 5.4 nH and 0.44 pF since the retune on the
+       faithful extraction (it was 9 nH and 0.30 pF). The psat bench prints ``drv_min_v`` and
        ``gate_swing_v``.
-     - psat and pae at slow_hot and slow_cold. Met. The gates swing 0.53 V at slow_hot.
+     - psat and pae at slow_hot and slow_cold. Met. The gates swing 0.42 V at slow_hot, and
+       the deeper class AB of the retune makes up the rest.
    * - 3
      - Sized from saturation data, 2.5 mm of hv is 3.0 ohm in triode at the current peak and the
        knee reaches 0.45 V at slow_hot.
@@ -173,7 +175,7 @@ unless a row says otherwise.
        Ron*W = 11110 ohm um at VGS 1.2 V and VDS 0.25 V at slow_hot, 3.7 ohm for the 3 mm per
        side that ``pa_cell`` uses. The psat bench prints ``knee_v``, the drain voltage at the
        gate's peak, where the common-source device carries its peak current.
-     - psat at slow_hot. Met. ``knee_v`` is 0.42 V at slow_hot.
+     - psat at slow_hot. Met. ``knee_v`` is 0.38 V at slow_hot.
    * - 4
      - Leaving out one via of a drain strap's array keeps the net connected, so LVS still
        matches and the planted fault is not caught.
@@ -185,7 +187,7 @@ unless a row says otherwise.
        gate's time constants, so a slow shift under drive would not show.
      - minor
      - The standard run now drives for 28 ns. A run with 598 ns of drive moved Psat by at most
-       0.04 dB and PAE by at most 0.11 point (``doc/steady_state.rst``).
+       0.018 dB and PAE by at most 0.039 point (``doc/steady_state.rst``).
      - The recorded long run, at typ and slow_hot.
    * - 6
      - The common-source device reached 1.78 V drain-source at fast_cold, above the lv device's
@@ -193,5 +195,99 @@ unless a row says otherwise.
      - serious
      - Rows ``lv_stress`` (1.2 V) and ``hv_stress`` (3.3 V) on the psat bench's peak
        drain-source voltages, from the operating voltages of the two oxides (SG13G2 Process
-       Specification, section 1). In class AB the middle node peaks at 1.05 V, at fast_cold.
+       Specification, section 1). In class AB the middle node peaks at 1.01 V, at fast_cold.
      - lv_stress and hv_stress at every corner. Met.
+
+Third cut: the drawn core as extracted
+--------------------------------------
+
+The review of the drawn design's results found that the signed-off extraction was not the drawn
+circuit (case 0). The fix changed the interstage, the bias current and the combiner, and before the
+change went in, one independent review with only the specification, the plan, the circuits and the
+kit's files worked it through by hand (cases 1 to 6). Figures are from the release run of
+commit 4b0f8ba that the README's results name, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - 0
+     - The power benches simulated Magic's fingers merged into ``ng=10`` instances. The kit's
+       lv model divides its outer fringe capacitance by ``ng``, so each 600 um device lost
+       216 fF of gate capacitance. On Magic's own netlist the gain at typ was 13.83 dB, not
+       19.24 dB, and Psat at slow_hot 12.96 dBm, not 16.30 dBm.
+     - serious
+     - Fingers are merged by ``m`` (identical single fingers multiplied), and the interstage is
+       retuned on that netlist: 5.4 nH, 0.44 pF, the spiral's self-capacitance, and 24 core
+       currents for VB (``doc/failures/finger_merge.rst``).
+     - ``make extract``, in CI: the whole amplifier at typ on Magic's netlist and on the merged
+       one, operating point and S-parameters from 1 to 4 GHz. They agree within 7.8e-7 % and
+       6.6e-8 dB (limits 0.1 % and 0.05 dB), and an ``ng`` merge of the same layout fails by
+       6.1 dB. Every row is met on the merged netlist.
+   * - 1
+     - No row could see the isolation resistors, because every nominal run is symmetric
+       between the cells. Only the mismatch samples at typ put a difference between them, and
+       mismatch is not run at slow_hot.
+     - serious
+     - The psat bench prints ``parting_pct`` (drains' common mode against the differential
+       swing in each cell, and the difference between the cells), and the project's row
+       ``parting`` holds it at 5 % or less in every mismatch sample at typ. The 10 samples
+       were run once at slow_hot and fast_cold too.
+     - ``parting``: met, at most 3.09 % at typ. Outside CI (``signoff sim ... psat
+       --corner slow_hot`` and ``fast_cold``, each at its corner's supplies): 16.36 to
+       16.54 dBm with ``parting_pct`` at most 3.31 % at slow_hot, 20.31 to 20.42 dBm and
+       2.95 % at fast_cold. Without the resistors the typ samples gave 16.19 to 17.63 dBm and
+       two did not settle (``doc/failures/cell_parting.rst``).
+   * - 2
+     - The common mode that both cells share in phase is not damped by the isolation resistors
+       (2.81 GHz, Q 9.4 per drain), and the higher quiescent current and the gain peak moved
+       to 2.44 GHz both favour its growth at the upper band edge.
+     - serious
+     - None in this change. It is the even mode of the band work, with its seeded decay bench
+       and rows at both band edges. At 2.4 GHz the drains' common mode stays at a few
+       millivolts in every run here, mismatch samples included.
+     - Not covered yet: the band work's even_mode and h2 rows.
+   * - 3
+     - pa_tank keeps Q = 8 at 125 C, but a spiral's metal loss rises with temperature. If half
+       of its loss is metal, Q falls to 6.7 at 125 C, and to 5.8 if all of it is.
+     - serious
+     - None. The plan holds the tank's Q at 8 at every corner, as the specification holds the
+       transformers'. The sensitivity was run once instead: at slow_hot, Q = 6.7 gives
+       16.24 dBm and 24.5 %, and Q = 5.8 gives 16.02 dBm and 23.6 %, both inside the rows.
+     - Scratch runs of the psat deck at slow_hot with the tank's series resistance raised,
+       outside signoff.
+   * - 4
+     - The 30 ohm resistor at pa_tank's centre tap from the third cut's plan was left out, so
+       the gates' common mode is damped only by the tank's own loss.
+     - minor
+     - None in this change. Damping or shorting the gates' common mode at the centre tap did
+       not stop the parting in scratch runs, and with the isolation resistors the gates'
+       common mode stays at about 1 mV in the samples looked at. It stays with the band work and
+       its gate-seeded case.
+     - Not covered yet: the band work's even_mode row.
+   * - 5
+     - The isolation resistors are not rated for a failed cell: with one cell's drains at AC
+       ground, each carries 18 to 22 mA rms, 1.8 to 2.2 mA/um against 1.2 mA/um.
+     - minor
+     - None. A failed cell fails every row anyway, and the specification asks for no
+       operation with one. In normal use they carry under 1.2 mA peak and take about 0.03 mW
+       (``isolation_mw``).
+     - ``isolation_mw`` of the psat bench.
+   * - 6
+     - The coupling capacitor was described as 0.48 pF. A 17 x 17 um ``cap_cmim`` is 0.44 pF at
+       typical and 0.48 pF only with wcs passives.
+     - minor
+     - The text now says 0.44 pF, and the drawn size is kept.
+     - A scratch sparam sweep at typ with 5 MHz steps: the gain peaks at 2.44 GHz.
+
+Checked and held by the review: the isolation resistors leave the wanted mode, mu, gain, the
+network's efficiency and the drains' even harmonics unchanged; both difference modes see a Q of
+about 1.5 with them; DC power at the top of both supplies is about 214 mW; the VB replica with 24
+core currents keeps about 0.2 V of headroom on each device at slow_cold; bias settling keeps more
+than ten times its margin; the tank's estimate (5.42 nH, 5.37 aF/um2 through the stack, 40 fF per
+end) holds, and wcs passives move the gain peak about 39 MHz down.

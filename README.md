@@ -6,32 +6,35 @@ Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm i
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| function_typ | Psat at least 16 dBm, typical | 18.79 dBm | typ | extraction | met |
-| psat | Psat at least 16 dBm | 16.30 dBm | slow_hot | extraction | met |
-| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.74 dBm | typ, sample 1 | extraction | met |
-| pae | PAE at least 22 % | 25.22 % | slow_hot | extraction | met |
-| pae_stretch | PAE at least 35 %, typical (stretch) | 32.44 % | typ | extraction | missed, gates nothing |
-| gain | small-signal gain at least 15 dB | 17.54 dB | slow_cold | extraction | met |
-| gain_p1db | gain at 1 dB compression at least 10 dB | 16.73 dB | slow_hot | model | met |
-| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 1.06 dB | typ | model | met |
-| pdc | DC power at most 400 mW, typical | 278.16 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
-| stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0135 | slow_hot, at 10 GHz | extraction | met |
-| bias_settle | bias within 5 % 2 us after EN | 0.00012 % | slow_cold | extraction | met |
-| model_agreement | model against transistors within 0.5 dB | 0.052 dB | slow_hot | model | met |
+| function_typ | Psat at least 16 dBm, typical | 18.99 dBm | typ | extraction | met |
+| psat | Psat at least 16 dBm | 16.46 dBm | slow_hot | extraction | met |
+| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.91 dBm | typ, sample 7 | extraction | met |
+| pae | PAE at least 22 % | 25.45 % | slow_hot | extraction | met |
+| pae_stretch | PAE at least 35 %, typical (stretch) | 33.58 % | typ | extraction | missed, gates nothing |
+| gain | small-signal gain at least 15 dB | 19.55 dB | slow_hot | extraction | met |
+| gain_p1db | gain at 1 dB compression at least 10 dB | 18.54 dB | slow_hot | model | met |
+| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 0.96 dB | typ | model | met |
+| pdc | DC power at most 400 mW, typical | 281.13 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
+| stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0133 | slow_hot, at 10 GHz | extraction | met |
+| bias_settle | bias within 5 % 2 us after EN | 0.00013 % | slow_cold | extraction | met |
+| model_agreement | model against transistors within 0.5 dB | 0.118 dB | slow_cold | model | met |
 | core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
 
 The project adds rows of its own, all met:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| bias_running | VB in the running operating point at least 0.3 V | 0.520 V | fast_cold |
-| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 25.22 % | VDD 1.08 V, VDD_PA 1.35 V |
-| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.046 V | fast_cold |
-| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.342 V | fast_cold |
+| bias_running | VB in the running operating point at least 0.3 V | 0.563 V | fast_cold |
+| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 25.45 % | VDD 1.08 V, VDD_PA 1.35 V |
+| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.010 V | fast_cold |
+| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.491 V | fast_cold |
+| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 3.09 % | typ, sample 8 |
 
-Every row of the specification is met, and `signoff/pending` is empty. The stretch row pae_stretch (32.44 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release`, tried once on each configuration after the model and the planted faults were in: `signoff/jabex.toml` signed off (SIGNOFF PASS, 15 of 15 rows, both circuit faults caught, 13.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault). `.ci/run` on a clean clone (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) then passed in 21 minutes 21 seconds on 8 cores, with both configurations at SIGNOFF PASS and the same figures in every row.
+Every row of the specification is met on the drawn core as Magic extracts it, and `signoff/pending` is empty. The stretch row pae_stretch (33.58 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release` on each configuration at commit 4b0f8ba: `signoff/jabex.toml` signed off (SIGNOFF PASS, 16 of 16 rows, both circuit faults caught, 8.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault, 4 minutes). CI_SENTENCE
 
-The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its fingers merged, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1).
+The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
+
+The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The mismatch rows share one draw among the fingers of each merged group, which overstates that group's mismatch, so they are conservative. The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat` at each corner and its supplies): 16.36 to 16.54 dBm with `parting_pct` at most 3.31 % at slow_hot, and 20.31 to 20.42 dBm with at most 2.95 % at fast_cold.
 
 ### Schematic against extraction
 
@@ -39,32 +42,32 @@ The schematics predict the drawn core only roughly, because the three netlists o
 
 | Netlist of pa_cell and pa_driver | Gain at 2.4 GHz | Psat | PAE |
 |---|---|---|---|
-| schematic (one instance of 120 fingers per lv device, estimated wiring) | SCH_GAIN dB | SCH_PSAT dBm | SCH_PAE % |
-| extraction (Magic's, merged by `m`, what every row uses) | EXT_GAIN dB | EXT_PSAT dBm | EXT_PAE % |
+| schematic (one instance of 120 fingers per lv device, estimated wiring) | 19.06 dB | 18.42 dBm | 29.78 % |
+| extraction (Magic's, merged by `m`, what every row uses) | 21.30 dB | 18.99 dBm | 33.58 % |
 
-The schematic and the extraction differ in three ways. The kit's lv model divides its outer fringe capacitance by the finger count, so the schematic's 120-finger device keeps 1/120 of it, where the extraction's single fingers keep all of it (about 0.2 pF more on each gate, half of it to the drain). The kit's pre-layout adders (`pre_layout=1`, the schematic's default) lengthen the overlap and add fringe to the hv device, which the extraction leaves to Magic. The schematic's wiring is estimated with `cparasitic`, where the extraction has Magic's wiring capacitance and 300 single hv fingers a side, each with the model's own gate resistance. The interstage is tuned on the extraction, so on the schematic the lighter gates resonate above the band and the gain is lower. A designer can take the schematic as about SCH_DELTA dB off in gain and within SCH_PDELTA dB in Psat at typ, and should tune on the extraction. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --schematic` and from the run of the results above.
+The schematic and the extraction differ in three ways. The kit's lv model divides its outer fringe capacitance by the finger count, so the schematic's 120-finger device keeps 1/120 of it, where the extraction's single fingers keep all of it (about 0.2 pF more on each gate, half of it to the drain). The kit's pre-layout adders (`pre_layout=1`, the schematic's default) lengthen the overlap and add fringe to the hv device, which the extraction leaves to Magic. The schematic's wiring is estimated with `cparasitic`, where the extraction has Magic's wiring capacitance and 300 single hv fingers a side, each with the model's own gate resistance. The interstage is tuned on the extraction, so on the schematic the lighter gates resonate above the band and the gain is lower. On this circuit the schematic reads 2.2 dB low in gain and 0.6 dB low in Psat at typ, and a designer should tune on the extraction. With the first tuning the error had the other sign: the schematic gave 18.74 dB against 13.83 dB on the extraction, because then the interstage had been tuned on the lighter gates. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --schematic` and from the run of the results above.
 
 ### Budget against measured
 
 | Quantity | Budget, typ | Measured, typ | Budget, slow_hot | Measured, slow_hot |
 |---|---|---|---|---|
-| Output power at 5 dBm drive | 18 dBm | 18.79 dBm | 16.5 dBm | 16.30 dBm |
+| Output power at 5 dBm drive | 18 dBm | 18.99 dBm | 16.5 dBm | 16.46 dBm |
 | Network efficiency, primaries to load | 64 % | 64.2 % | 64 % | 64.7 % |
 | Load at each primary, differential | 50 to 55 ohm | 65.8 ohm | 50 to 55 ohm | 62.4 ohm |
-| Drain swing, peak per side | 1.15 V | 1.40 V | 0.95 V | 1.02 V |
-| Knee, drain voltage at the current peak | | 0.23 V | 0.35 V | 0.42 V |
-| Quiescent current per common-source device | 5 to 8 mA | 8.9 mA | 5 to 8 mA | 10.3 mA |
+| Drain swing, peak per side | 1.15 V | 1.43 V | 0.95 V | 1.04 V |
+| Gate swing, peak per side | 0.55 V | 0.48 V | 0.55 V | 0.42 V |
+| Knee, drain voltage at the current peak | | 0.19 V | 0.35 V | 0.38 V |
+| Quiescent current per common-source device | 5 to 8 mA | 14.5 mA | 5 to 8 mA | 17.3 mA |
 | Strap resistance per side, drain and source | 0.3 ohm | 0.21 ohm | 0.4 ohm | 0.28 ohm |
-| Drain DC power (VDD_PA), with the node loss | 210 mW | 206 mW | 166 mW | 143 mW |
-| Driver DC power | 17 mW | 16.5 mW | 15 mW | 12.7 mW |
-| Bias DC power | 2 mW | 0.7 mW | 2 mW | 0.6 mW |
-| Total DC power | 229 mW | 223 mW | 183 mW | 157 mW |
-| PAE at Psat | 25.5 % | 32.4 % | 22.7 % | 25.2 % |
-| Small-signal gain | 20 dB | 19.2 dB | 17 dB | 17.7 dB |
-| Least mu, 0.1 to 10 GHz | 1.05 | 1.017 | 1.05 | 1.014 |
+| Drain DC power (VDD_PA), with the node loss | 210 mW | 207 mW | 166 mW | 147 mW |
+| Driver and bias DC power (VDD) | 19 mW | 19.1 mW | 17 mW | 14.8 mW |
+| Total DC power | 229 mW | 226 mW | 183 mW | 162 mW |
+| PAE at Psat | 25.5 % | 33.6 % | 22.7 % | 25.5 % |
+| Small-signal gain | 20 dB | 21.3 dB | 17 dB | 19.6 dB |
+| Least mu, 0.1 to 10 GHz | 1.05 | 1.016 | 1.05 | 1.013 |
 | Bias error 2 us after EN | under 1 % | 0.00005 % | under 1 % | 0.00006 % |
 
-Everything but the network comes from the psat, sparam and bias runs of the results above (the driver's power is `pdc_vdd_mw` less the bias's 0.57 to 0.60 mA, from an operating point of `pa_bias` alone). The network figures come from `make network` at typ and from the same bench at slow_hot, and the strap figures from `make layout`. The load was raised from the budget's 52 ohm after two recorded attempts (see the combiner below). With the lighter load the drains swing further at typ and draw less current, so both PAE figures beat the budget. The knee at slow_hot is 0.07 V over the budget. The sizing tables give 3.7 ohm of hv and 1.6 ohm of lv there, and the straps add 0.28 ohm, against the budget's 4.5 ohm for the whole stack. The least mu sits at 10 GHz, the top of the sweep, at every corner.
+Everything but the network comes from the psat, sparam and bias runs of the results above (the quiescent current is `iq_vdd_pa_ma` over the four devices). The network figures come from the network bench at typ and slow_hot (`signoff sim signoff/jabex.toml network --corner typ,slow_hot`), and the strap figures from `make layout`. The load was raised from the budget's 52 ohm after two recorded attempts (see the combiner below). The gates swing less than the budget's 0.55 V, because the drawn core's gates are heavier than the plan assumed (see the interstage), so the stage runs in a deeper class AB than budgeted: 14.5 mA per device at typ. At slow_hot the stage is then close to its knee, 0.03 V over the budget, and Psat is 0.04 dB under the budget's 16.5 dBm. The sizing tables give 3.7 ohm of hv and 1.6 ohm of lv there, and the straps add 0.28 ohm, against the budget's 4.5 ohm for the whole stack. The least mu sits at 10 GHz, the top of the sweep, at every corner.
 
 ## Design
 
@@ -85,7 +88,7 @@ Everything here is transistor level on the kit's devices. The transformers and t
 
 ### Power cells
 
-Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 14 mA at typ (IQ_TYP mA on VDD_PA for all four), about a sixth of its peak. The first drawn core idled at 9 mA. On the drawn core's extraction the gates swing less (see the interstage), and at slow_hot the stage is then partly current-limited, so the deeper class AB buys back Psat there (0.3 dB at slow_hot from 14 to 24 core currents in the bias) at no cost in PAE at Psat.
+Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 14.5 mA at typ (58 mA on VDD_PA for all four), about a sixth of its peak. The first drawn core idled at 9 mA. On the drawn core's extraction the gates swing less (see the interstage), and at slow_hot the stage is then partly current-limited, so the deeper class AB buys back Psat there (0.3 dB at slow_hot from 14 to 24 core currents in the bias) at no cost in PAE at Psat.
 
 The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.23 V at typ and 0.42 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
 
@@ -95,7 +98,7 @@ The kit's hv model adds its 35 ohm gate resistance once per instance. The cascod
 
 The cells' gates are resonated by `pa_tank`, a centre-tapped 5.4 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap. With the cell's 0.44 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance. It is tuned on the drawn core's extraction so that the small-signal gain peaks at the band centre, 2.44 GHz, at typ. The kit has no inductor model, so `pa_tank` is an ideal inductor with its loss as a series resistance and an estimate of a real spiral's self-capacitance (40 fF from each end to VSS and 30 fF across each half, for a 3-turn TopMetal2 octagon about 315 um across; the basis is given beside it in `circuit/pa_tank.spice`).
 
-The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver keeps its 230-unit tail (about 14 mA) and 16 mW at typ. On the drawn core each 600 um common-source device presents about 0.72 pF, 0.29 pF of it to its drain, which is about 0.95 pF with the cascode's Miller effect. The tank's parallel resistance at Q = 8 is then lower than the first tuning assumed, and the gates swing GATE_TYP V at typ and GATE_SH V at slow_hot. The driver is drawn and was not enlarged. The cells' quiescent current was raised instead (see the power cells), because the stage is partly current-limited at slow_hot.
+The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver keeps its 230-unit tail (about 14 mA) and 16 mW at typ. On the drawn core each 600 um common-source device presents about 0.72 pF, 0.29 pF of it to its drain, which is about 0.95 pF with the cascode's Miller effect. The tank's parallel resistance at Q = 8 is then lower than the first tuning assumed, and the gates swing 0.48 V at typ and 0.42 V at slow_hot. The driver is drawn and was not enlarged. The cells' quiescent current was raised instead (see the power cells), because the stage is partly current-limited at slow_hot.
 
 ### Combiner
 
@@ -111,7 +114,7 @@ A constant-gm core with an `rppd` resistor and a start-up sets the reference cur
 
 ### Drawn core
 
-`layout/pa_core.py` draws `pa_cell` and `pa_driver` from the kit's PCells with gdstk. Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 401 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
+`layout/pa_core.py` draws `pa_cell` and `pa_driver` from the kit's PCells with gdstk. Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 407 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
 
 | Cell | Picture |
 |---|---|
@@ -131,7 +134,7 @@ The extraction that signoff simulates is capacitance only, so the script also co
 | pa_driver VSS | 0.182 |
 | pa_driver VDD | 0.132 |
 
-Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell` and 326 in `pa_driver`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals in order, width, length and each junction area and perimeter) into instances of `m` single fingers, 16 in `pa_cell` and 14 in `pa_driver`, and keeps every capacitor. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. The two agree within EQ_I % and EQ_S dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
+Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell` and 326 in `pa_driver`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals in order, width, length and each junction area and perimeter) into instances of `m` single fingers, 16 in `pa_cell` and 14 in `pa_driver`, and keeps every capacitor. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. In the run behind the results they agreed within 7.8e-7 % and 6.6e-8 dB, and an `ng` merge of the same layout fails the check by 6.1 dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
 
 The first drawn core was signed off on a merge into ten-finger instances (`ng=10`), which is not the drawn circuit. The kit's lv model divides its outer fringe capacitance by `ng`, so that merge lost about a third of the common-source gate capacitance, and its figures (19.24 dB of gain and 18.79 dBm at typ, 16.30 dBm and 25.2 % at slow_hot) were 5.4 dB and 3.3 dB better than the drawn core gave with the same tuning. `doc/failures/finger_merge.rst` has the record. Every figure in this README and the datasheet now comes from the `m` merge.
 
@@ -141,26 +144,26 @@ The merged netlist gives Magic's single fingers their own gate resistance. The k
 
 The behavioural model (`model/`, run by the command bench `bench/model.py`) splits the amplifier at the transformer primaries, because the driver and the interstage shape the gate waveform, and a cell block driven by a pure sine would miss their harmonics. The driver and both cells are one nonlinear block. At each corner it is simulated with a staircase of ten drive levels from -15 to 8 dBm available (20 dB under to 3 dB over the Psat drive), each held for 7 periods and measured over its last 2, and it works into the network itself, so the drains see the network's impedance at the fundamental and every harmonic. The model takes from it the fundamental of each drain voltage against the source (AM-AM and AM-PM at the primaries) and the DC power of both supplies. The network is a linear multi-port from its own ac run, one drain driven at a time with the load in place, and carries the drain voltages to the load (`model/network.py`). `model/amplifier.py` cascades the two, fits each curve against drive with a shape-preserving cubic, and finds the 1 dB compression point where the gain first falls 1 dB under its value at -15 dBm. The noise floor is the `.noise` estimate at RFOUT.
 
-The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row and at VDD_PA 1.35 and 1.65 V for the datasheet. The staircase reads 0.004 to 0.052 dB under the 30 ns psat deck, because each level has 7 periods to settle. The model takes about 3 minutes of CPU per corner with its psat deck, and about 10 at typ with the four extra conditions, which it runs three at a time (`signoff sim` at typ and slow_hot).
+The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row and at VDD_PA 1.35 and 1.65 V for the datasheet. The staircase reads 0.08 to 0.12 dB under the 30 ns psat deck, because each level has 7 periods to settle. The model takes about 3 minutes of CPU per corner with its psat deck, and about 10 at typ with the four extra conditions, which it runs three at a time (`signoff sim` at typ and slow_hot).
 
 | Figure (model) | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| Gain at -15 dBm drive | 19.56 dB | 17.73 dB | 20.86 dB | 18.08 dB |
-| Input power at 1 dB compression | -0.68 dBm | -2.12 dBm | -1.26 dBm | 0.22 dBm |
-| Output power at 1 dB compression | 17.88 dBm | 14.61 dBm | 18.60 dBm | 17.30 dBm |
-| Psat, model / transistors | 18.75 / 18.79 dBm | 16.25 / 16.30 dBm | 19.86 / 19.86 dBm | 17.63 / 17.68 dBm |
-| AM-PM at 5 dBm against -15 dBm | 4.5 deg | 17.3 deg | -10.3 deg | 18.2 deg |
+| Gain at -15 dBm drive | 21.41 dB | 19.54 dB | 22.74 dB | 19.82 dB |
+| Input power at 1 dB compression | -4.63 dBm | -6.46 dBm | -4.50 dBm | -3.03 dBm |
+| Output power at 1 dB compression | 15.79 dBm | 12.08 dBm | 17.24 dBm | 15.78 dBm |
+| Psat, model / transistors | 18.89 / 18.99 dBm | 16.37 / 16.46 dBm | 20.29 / 20.37 dBm | 17.55 / 17.67 dBm |
+| AM-PM at 5 dBm against -15 dBm | 2.5 deg | 13.5 deg | -15.9 deg | 21.5 deg |
 | Network efficiency at 5 dBm drive | 64.2 % | 64.7 % | 63.6 % | 64.7 % |
-| Output noise, small signal | -147.6 dBm/Hz | -147.7 dBm/Hz | -147.6 dBm/Hz | -150.9 dBm/Hz |
+| Output noise, small signal | -145.2 dBm/Hz | -145.5 dBm/Hz | -145.1 dBm/Hz | -148.5 dBm/Hz |
 
-At typ the model's Psat is 19.06, 18.75 and 18.00 dBm at -40, 27 and 125 C, a spread of 1.06 dB, and 17.83, 18.75 and 19.41 dBm at VDD_PA of 1.35, 1.5 and 1.65 V. The datasheet plots these curves.
+At typ the model's Psat is 19.19, 18.89 and 18.23 dBm at -40, 27 and 125 C, a spread of 0.96 dB, and 17.87, 18.89 and 19.66 dBm at VDD_PA of 1.35, 1.5 and 1.65 V. The datasheet plots these curves. All of these come from the release run of the results above.
 
 ### Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | gain_p1db at every corner: the two cells cancel at the load, and the model's gain falls to about -310 dB |
-| startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP (`tests/faults/startup_open.patch`) | bias_settle at every corner, 98.4 to 100.2 %: the core stays in its zero-current state |
+| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | gain_p1db at every corner: the two cells cancel at the load, and the model's gain falls to -189 to -314 dB |
+| startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP (`tests/faults/startup_open.patch`) | bias_settle at every corner, 98.3 to 100.2 %: the core stays in its zero-current state |
 | drain_via | the via stack of one drain strap of `pa_cell` left out (`tests/faults/drain_via.patch`) | LVS of pa_cell in `signoff/pa_core.toml` |
 
 The gain under swapped_secondary is that of a perfectly symmetric simulation, in which the two secondaries cancel to rounding error.
@@ -196,13 +199,13 @@ Other targets: `make gmid` writes the gm/ID, triode and charge tables under `bui
 | Path | Contents |
 |---|---|
 | `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
-| `layout/` | The layout script, its pictures, the finger merge of the extraction and the KLayout LVS flow |
+| `layout/` | The layout script, its pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
 | `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`), the symmetry and model command benches, and the scripts that turn their tables into figures |
 | `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`) and the network as a linear multi-port (`network.py`) |
-| `measure/` | Measurement code: ngspice batch runs and tables, fundamental power, PAE, values at a waveform's peaks, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences |
+| `measure/` | Measurement code: ngspice batch runs and tables, fundamental power, PAE, values at a waveform's peaks, the parting of the halves and cells, power in a resistor, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences, and the comparison of two netlists' runs |
 | `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
 | `signoff/` | The locked limits, the project's two configurations and the pending list |
-| `tests/` | pytest tests of `measure/`, `model/` and the finger merge, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/`, `model/`, the finger merge and the equivalence comparison, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet with its generator (`datasheet.py`), curves and generated tables, design notes (steady state, crossings), the design review table, the design failure notes and the layout pictures |
 
 ## Benches
@@ -211,11 +214,12 @@ Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db` |
+| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db`, `parting_pct` (drains' common mode against the differential swing in each cell, and the difference between the cells), `isolation_mw` (power in the isolation resistors between the cells) |
 | sparam | `.sp` at the operating point, 0.1 to 10 GHz, three 50 ohm ports converted to a differential input and a single-ended output | `gain_db` at 2.4 GHz, `mu_min` (the lesser of mu and mu') and `mu_min_ghz` |
 | bias | operating point with EN high, then EN rising at 1 us with a 1 ns edge through 1 kohm | `settle_error_pct` (worst of VB, VBN and VBIN at 2 us after EN and at the end, against the operating point), `vb_v`, `vbn_v`, `vbin_v` |
 | network | AC of `pa_xfmr` alone, the four drains driven in phase | `eff_pct` (primaries to the load), `eff_limit_pct`, the impedance at each primary and its parallel resistance and tuning capacitance |
 | symmetry | command on the extraction of `pa_cell` and `pa_driver` | `asymmetry_pct`: the largest difference between the halves in drain current under a differential drive and in the capacitance of the drain and gate (input) nets |
+| equivalence | operating point and `.sp` from 1 to 4 GHz, run by `make extract` on Magic's netlist and on the merged one | `idd_ma`, `idd_pa_ma`; `bench/equivalence.py` compares the two runs' supply currents and mixed-mode S-parameters |
 | noise | `.noise` at the operating point | `out_noise_nv_rthz` and `out_noise_dbm_hz` at RFOUT, an estimate only |
 | junctions | operating point, on the schematic | source and drain areas that the kit computes for the main devices |
 | model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply. It writes its curves as `model_*.csv` in its run folder |
