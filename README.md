@@ -179,7 +179,7 @@ make layout extract psat
 make test
 ```
 
-Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there.
+Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. Run one layout at a time on a machine: the kit's PCell library writes its via-stack code to a fixed file in `/tmp` (`via_stack_code_pre.py`), and two layouts started together have failed on it.
 
 Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model` and `make junctions` run the other benches at typ, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
 
