@@ -83,11 +83,11 @@ First review
      - The power benches simulate the extraction with its identical fingers merged by ``m``
        (``make extract``), because Magic's 840 single fingers made one psat run take longer
        than 15 minutes.
-     - The CI log: the whole of ``.ci/run`` on a clean clone took 21 minutes 21 seconds on 8
-       cores with the model and both circuit faults (spec rows 702 s, faults 305 s in
-       ``signoff/jabex.toml``), against 9 to 13 minutes without them. The plan's 8 to 10
-       minutes was exceeded, mostly by the model at typ, which runs five conditions and
-       runs again under ``swapped_secondary``.
+     - The CI log: the whole of ``.ci/run`` on a clean clone of commit 173664b took 16 minutes
+       32 seconds on 8 cores, with the model, both circuit faults, the mismatch samples and the
+       equivalence run of ``make extract``. The release run of ``signoff/jabex.toml`` alone took
+       8.5 minutes. The plan's 8 to 10 minutes was exceeded, mostly by the model at typ, which
+       runs five conditions and runs again under ``swapped_secondary``.
 
 Second review
 -------------

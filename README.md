@@ -30,7 +30,7 @@ The project adds rows of its own, all met:
 | hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.491 V | fast_cold |
 | parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 3.09 % | typ, sample 8 |
 
-Every row of the specification is met on the drawn core as Magic extracts it, and `signoff/pending` is empty. The stretch row pae_stretch (33.58 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release` on each configuration at commit 4b0f8ba: `signoff/jabex.toml` signed off (SIGNOFF PASS, 16 of 16 rows, both circuit faults caught, 8.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault, 4 minutes). CI_SENTENCE
+Every row of the specification is met on the drawn core as Magic extracts it, and `signoff/pending` is empty. The stretch row pae_stretch (33.58 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release` on each configuration at commit 4b0f8ba: `signoff/jabex.toml` signed off (SIGNOFF PASS, 16 of 16 rows, both circuit faults caught, 8.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault, 4 minutes). `.ci/run` on a clean clone of commit 173664b (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) then passed in 16 minutes 32 seconds on 8 cores, with both configurations at SIGNOFF PASS and a `values.csv` identical to the release run's.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
@@ -88,9 +88,9 @@ Everything here is transistor level on the kit's devices. The transformers and t
 
 ### Power cells
 
-Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 14.5 mA at typ (58 mA on VDD_PA for all four), about a sixth of its peak. The first drawn core idled at 9 mA. On the drawn core's extraction the gates swing less (see the interstage), and at slow_hot the stage is then partly current-limited, so the deeper class AB buys back Psat there (0.3 dB at slow_hot from 14 to 24 core currents in the bias) at no cost in PAE at Psat.
+Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 14.5 mA at typ (58 mA on VDD_PA for all four), about a sixth of its peak. The first drawn core idled at 9 mA. On the drawn core's extraction the gates swing less (see the interstage), and at slow_hot the stage is then partly current-limited, so the deeper class AB buys back Psat there. In scratch runs at slow_hot, going from 14 to 24 core currents in the bias raised Psat by about 0.6 dB, and PAE at Psat by about 0.9 point.
 
-The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.23 V at typ and 0.42 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
+The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.19 V at typ and 0.38 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
 
 The kit's hv model adds its 35 ohm gate resistance once per instance. The cascode is therefore written as the 30 units of 100 um that the layout draws (`m=30`). As one 300-finger instance the cascode could not turn on within a cycle (11.6 dBm at typ with an ideal gate drive), and the first circuit, drawn as one instance too, had the same trap (`doc/failures/hv_gate_resistance.rst`).
 
@@ -104,7 +104,7 @@ The interstage is a departure from a purely resistive path between the driver an
 
 Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.95 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.95 pF series capacitor with a 0.80 pF shunt capacitor at RFOUT sets the load: 65.8 ohm differential at each primary at typ, 62.4 ohm with the wcs capacitors and 69.7 ohm with bcs (`make network`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
 
-Two 50 ohm `rppd` resistors join each drain to its twin in the other cell (P1P to P2P, P1N to P2N). They isolate the cells as the resistor of a Wilkinson combiner does. Balanced cells put no current through them, at the fundamental or any even harmonic, so they cost nothing in the wanted mode, but they damp any difference between the two cells, which the series secondaries do not load. On the drawn core's extraction, without them, the mismatch samples at typ parted: the drains' common mode grew to about 1.2 V at 2.4 GHz in antiphase between the cells, and the two cells' differential swings drifted apart, so Psat fell by 1.3 to 1.5 dB and the 30 ns run did not settle. With them the samples settle within 0.1 dB of the nominal Psat, and the psat bench prints the power they take (`isolation_mw`). The common mode that both cells share is not damped by them.
+Two 50 ohm `rppd` resistors join each drain to its twin in the other cell (P1P to P2P, P1N to P2N). They isolate the cells as the resistor of a Wilkinson combiner does. Balanced cells put no current through them, at the fundamental or any even harmonic, so they cost nothing in the wanted mode, but they damp any difference between the two cells, which the series secondaries do not load. On the drawn core's extraction, without them, the mismatch samples at typ parted: the drains' common mode grew to about 1.2 V at 2.4 GHz in antiphase between the cells, and the cells' differential swings fell, so eight of the ten samples lost 1.4 to 2.8 dB of Psat and two did not settle within the 30 ns run. With them the samples settle within 0.1 dB of the nominal Psat, and the psat bench prints the power they take (`isolation_mw`). The common mode that both cells share is not damped by them.
 
 The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3 (the same windings tuned for their optimum of 52 ohm reached 65.8 % without the loss resistor), and loading them lighter than that optimum takes the rest.
 
