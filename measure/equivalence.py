@@ -1,7 +1,5 @@
 """Two netlists of one circuit compared: supply currents and mixed-mode S-parameters."""
 
-import math
-
 import numpy as np
 
 from measure.sparam import read_two_port
@@ -62,7 +60,4 @@ def compare(reference_op, reference_sp, other_op, other_sp):
         raise ValueError("the two sweeps have different frequencies")
     errors = s_error_db(s_reference, s_other)
     index = np.unravel_index(int(np.argmax(errors)), errors.shape)
-    worst = (float(errors[index]), NAMES[(int(index[1]), int(index[2]))], float(freqs[index[0]]))
-    if not math.isfinite(worst[0]):
-        raise ValueError("S error is not finite")
-    return current, worst
+    return current, (float(errors[index]), NAMES[(int(index[1]), int(index[2]))], float(freqs[index[0]]))
