@@ -10,10 +10,11 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
                            fundamental_power_dbm, mean_over_window, pae_pct, parting_pct,
-                           resistor_power_w, value_at_peaks)
+                           resistor_power_w, stack_peaks, tone_power_dbm, value_at_peaks)
 from measure.spicedata import read_wrdata  # noqa: E402
 
-F0 = 2.4e9
+F0_DEFAULT = 2.4e9      # f0 of bench/psat.sp, unless a row sets it
+PAV_DBM = 5.0
 PERIODS = 12            # steady-state window at the end of the record
 DRIFT_LIMIT_DB = 0.1    # the window before it must agree this well
 QUIET_END = 1.9e-9      # drive starts at 2 ns
@@ -31,7 +32,7 @@ def last(table, end, names):
     return table["time"][keep], [table[name][keep] for name in names]
 
 
-def main(folder):
+def main(folder, f0):
     names = ["time", "v(sp)", "v(sn)", "v(rfout)", "i(vvdd)", "i(vvdd_pa)", "v(vdd)", "v(vdd_pa)",
              "v(xdut.drv_p)", "v(xdut.drv_n)"]
     for cell in CELLS:
@@ -40,58 +41,66 @@ def main(folder):
     table = read_wrdata(os.path.join(folder, "psat_tran.txt"), names)
     t = table["time"]
 
-    pout_dbm = fundamental_power_dbm(t, table["v(rfout)"], F0, PERIODS, R_LOAD)
-    earlier_t, (earlier_v,) = last(table, t[-1] - PERIODS / F0, ["v(rfout)"])
-    drift_db = pout_dbm - fundamental_power_dbm(earlier_t, earlier_v, F0, PERIODS, R_LOAD)
+    pout_dbm = fundamental_power_dbm(t, table["v(rfout)"], f0, PERIODS, R_LOAD)
+    earlier_t, (earlier_v,) = last(table, t[-1] - PERIODS / f0, ["v(rfout)"])
+    drift_db = pout_dbm - fundamental_power_dbm(earlier_t, earlier_v, f0, PERIODS, R_LOAD)
     if not abs(drift_db) <= DRIFT_LIMIT_DB:
         sys.exit(f"post_psat: output still moving by {drift_db:.3f} dB between the last two windows")
 
-    emf = fundamental_amplitude(t, table["v(sp)"] - table["v(sn)"], F0, PERIODS)
+    emf = fundamental_amplitude(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS)
     p_in = available_power_w(abs(emf), R_SOURCE)
+    pin_dbm = 10 * math.log10(p_in / 1e-3)
+    # a drive at another frequency than f0 reads low here
+    if abs(pin_dbm - PAV_DBM) > 0.05:
+        raise ValueError(f"drive reads {pin_dbm:.3f} dBm at {f0:.6g} Hz, not {PAV_DBM} dBm")
     supplies = {"vdd": (table["v(vdd)"], table["i(vvdd)"]),
                 "vdd_pa": (table["v(vdd_pa)"], table["i(vvdd_pa)"])}
-    p_dc = dc_power_w(t, supplies, F0, PERIODS)
-    p_vdd = dc_power_w(t, {"vdd": supplies["vdd"]}, F0, PERIODS)
+    p_dc = dc_power_w(t, supplies, f0, PERIODS)
+    p_vdd = dc_power_w(t, {"vdd": supplies["vdd"]}, f0, PERIODS)
     p_out = 1e-3 * 10 ** (pout_dbm / 10)
 
     quiet_t, (i_vdd, i_vdd_pa) = last(table, QUIET_END, ["i(vvdd)", "i(vvdd_pa)"])
-    iq_vdd = -mean_over_window(quiet_t, i_vdd, F0, 2)
-    iq_vdd_pa = -mean_over_window(quiet_t, i_vdd_pa, F0, 2)
+    iq_vdd = -mean_over_window(quiet_t, i_vdd, f0, 2)
+    iq_vdd_pa = -mean_over_window(quiet_t, i_vdd_pa, f0, 2)
 
     drive_p, drive_n = table["v(xdut.drv_p)"], table["v(xdut.drv_n)"]
-    drv_cm = mean_over_window(t, (drive_p + drive_n) / 2, F0, PERIODS)
-    drv_swing = abs(fundamental_amplitude(t, drive_p - drive_n, F0, PERIODS))
+    drv_cm = mean_over_window(t, (drive_p + drive_n) / 2, f0, PERIODS)
+    drv_swing = abs(fundamental_amplitude(t, drive_p - drive_n, f0, PERIODS))
 
-    window = t >= t[-1] - PERIODS / F0
+    window = t >= t[-1] - PERIODS / f0
     drv_min = float(min(np.min(drive_p[window]), np.min(drive_n[window])))
 
     # The common-source device is in triode at the current peak, so its current peaks
     # with its gate, and the stack voltage there is the knee.
-    vds_lv = vds_hv = knee = -math.inf
+    knee = -math.inf
     gate_swing = drain_swing = math.inf
+    stacks = []
     for cell in CELLS:
         for side, source in SIDES:
             gate = table[f"v(xdut.g{side}{cell})"]
             drain = table[f"v(xdut.d{side}{cell}_c)"]
-            middle = table[f"v(xdut.xcell{cell}.{source})"]
-            vds_lv = max(vds_lv, float(np.max(middle[window])))
-            vds_hv = max(vds_hv, float(np.max(drain[window] - middle[window])))
-            knee = max(knee, value_at_peaks(t, gate, drain, F0, PERIODS))
-            gate_swing = min(gate_swing, abs(fundamental_amplitude(t, gate, F0, PERIODS)))
-            drain_swing = min(drain_swing, abs(fundamental_amplitude(t, drain, F0, PERIODS)))
+            stacks.append((drain, table[f"v(xdut.xcell{cell}.{source})"]))
+            knee = max(knee, value_at_peaks(t, gate, drain, f0, PERIODS))
+            gate_swing = min(gate_swing, abs(fundamental_amplitude(t, gate, f0, PERIODS)))
+            drain_swing = min(drain_swing, abs(fundamental_amplitude(t, drain, f0, PERIODS)))
+
+    vds_lv, vds_hv = stack_peaks(t, stacks, f0, PERIODS)
 
     # The straps between these nodes and the resistors carry equal currents in balanced cells.
     isolation = sum(resistor_power_w(t, table[f"v(xdut.d{side}a_c)"], table[f"v(xdut.d{side}b_c)"],
-                                     R_ISOLATION, F0, PERIODS) for side, _ in SIDES)
+                                     R_ISOLATION, f0, PERIODS) for side, _ in SIDES)
 
     parting = parting_pct(t, [(table[f"v(xdut.dp{cell}_c)"], table[f"v(xdut.dn{cell}_c)"]) for cell in CELLS],
-                          F0, PERIODS)
+                          f0, PERIODS)
 
+    harmonics = {order: tone_power_dbm(t, table["v(rfout)"], f0, PERIODS, R_LOAD, order) for order in (2, 3)}
+
+    print(f"f0_ghz = {f0 / 1e9:.4f}")
     print(f"pout_dbm = {pout_dbm:.4f}")
     print(f"pae_pct = {pae_pct(p_out, p_in, p_dc):.4f}")
     print(f"pdc_mw = {1e3 * p_dc:.4f}")
     print(f"pdc_vdd_mw = {1e3 * p_vdd:.4f}")
-    print(f"pin_avail_dbm = {10 * math.log10(p_in / 1e-3):.4f}")
+    print(f"pin_avail_dbm = {pin_dbm:.4f}")
     print(f"pout_drift_db = {drift_db:.4f}")
     print(f"iq_vdd_ma = {1e3 * iq_vdd:.4f}")
     print(f"iq_vdd_pa_ma = {1e3 * iq_vdd_pa:.4f}")
@@ -105,10 +114,13 @@ def main(folder):
     print(f"vds_hv_max_v = {vds_hv:.4f}")
     print(f"isolation_mw = {1e3 * isolation:.5f}")
     print(f"parting_pct = {parting:.4f}")
+    for order, level in harmonics.items():
+        print(f"h{order}_dbm = {level:.3f}")
+        print(f"h{order}_dbc = {level - pout_dbm:.3f}")
 
 
 if __name__ == "__main__":
     try:
-        main(os.environ.get("SIGNOFF_DIR", "."))
+        main(os.environ.get("SIGNOFF_DIR", "."), float(os.environ.get("SIGNOFF_F0", F0_DEFAULT)))
     except ValueError as error:
         sys.exit(f"post_psat: {error}")

@@ -1,4 +1,4 @@
-* Jabex mixed-mode S-parameters, 0.1 to 10 GHz
+* Jabex mixed-mode S-parameters, 0.1 to 10 GHz, and 2.3 to 2.6 GHz in 2.5 MHz steps
 .include circuit/jabex_pa.spice
 
 * three 50 ohm ports, RFIN_P and RFIN_N form the 100 ohm differential port
@@ -21,5 +21,7 @@ set wr_vecnames
 set wr_singlescale
 sp dec 40 0.1g 10g
 wrdata sparam.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
+sp lin 121 2.3g 2.6g
+wrdata sparam_band.txt s_1_1 s_1_2 s_1_3 s_2_1 s_2_2 s_2_3 s_3_1 s_3_2 s_3_3
 .endc
 .end

@@ -1,13 +1,16 @@
 * pa_xfmr: two 1:1 transformers with their secondaries in series to the load
 * The kit has no inductor model, so every winding is an ideal L with its loss as a series R
 * that gives Q = 8 at 2.4 GHz. k = 0.6 couples the whole primary to its secondary. Each primary
-* is split at its centre tap into two uncoupled halves, so each half couples with k/sqrt(2).
+* is split at its centre tap into two halves coupled by kc. The halves are sized so that the
+* whole primary keeps its inductance, Q and k for any kc, and each couples to the secondary with
+* k sqrt((1 + kc)/2). kc moves only the common mode: each half then presents lh (1 - kc) to
+* the drains' common mode.
 
 .subckt pa_xfmr P1P P1N P2P P2N VDD_PA OUT VSS
 * 1.6 nH is 24 ohm at 2.4 GHz. Tuned, the primary would present about 2.25 times that (52 ohm)
 * at the network's efficiency limit. We load it a little lighter, about 64 ohm, for PAE at slow_hot.
-.param lp=1.6n ls=1.6n qw=8 f0=2.4g kw=0.6
-.param lh={lp/2} rh={6.2831853*f0*lh/qw} rs={6.2831853*f0*ls/qw} kh={kw/sqrt(2)}
+.param lp=1.6n ls=1.6n qw=8 f0=2.4g kw=0.6 kc=0
+.param lh={lp/(2*(1+kc))} rh={6.2831853*f0*lp/(2*qw)} rs={6.2831853*f0*ls/qw} kh={kw*sqrt((1+kc)/2)}
 
 * T1, primary halves and secondary
 L1a P1P t1a {lh}
@@ -18,6 +21,7 @@ L1s VSS t1s {ls}
 R1s t1s mid {rs}
 K1a L1a L1s {kh}
 K1b L1b L1s {kh}
+K1c L1a L1b {kc}
 
 * T2, secondary stacked on T1
 L2a P2P t2a {lh}
@@ -28,6 +32,7 @@ L2s mid t2s {ls}
 R2s t2s sec {rs}
 K2a L2a L2s {kh}
 K2b L2b L2s {kh}
+K2c L2a L2b {kc}
 
 * primary tuning, 1.95 pF per drain
 * The capacitors go from each drain to VSS rather than across the primary, so they also set the

@@ -38,30 +38,63 @@ def _signal(t, y):
     return y
 
 
+def _inside(t, f0, start, periods):
+    """Check that a window of whole periods from start lies in the record."""
+    t = np.asarray(t, dtype=float)
+    _window(t, f0, periods)
+    length = int(periods) / f0
+    slack = 1e-9 * length
+    if start < t[0] - slack or start + length > t[-1] + slack:
+        raise ValueError(f"window {start:.4g} to {start + length:.4g} s lies outside the record "
+                         f"{t[0]:.4g} to {t[-1]:.4g} s")
+    return min(max(start, t[0]), t[-1] - length)
+
+
+def tone_amplitude(t, y, f0, periods, order=1, start=None):
+    """Complex peak amplitude A of the tone at order * f0 over whole periods of f0.
+
+    The window is the last periods of the record, or the periods from start. The phase
+    refers to t = 0, so the tone is Re(A exp(j 2 pi order f0 t)), and amplitudes of two
+    windows can be subtracted.
+    """
+    if order < 1 or order != int(order):
+        raise ValueError(f"order must be a whole number of at least 1, got {order}")
+    if start is None:
+        start = _window(t, f0, periods)
+    else:
+        start = _inside(t, f0, start, periods)
+    y = _signal(t, y)
+    t = np.asarray(t, dtype=float)
+
+    end = start + int(periods) / f0
+    raw_points = np.count_nonzero((t >= start) & (t <= end))
+    count = max(_SAMPLES_PER_PERIOD * int(periods) * int(order), 2 * raw_points)
+    grid = start + np.arange(count) * (int(periods) / f0 / count)
+    samples = np.interp(grid, t, y)
+    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * order * f0 * grid)))
+
+
 def fundamental_amplitude(t, y, f0, periods):
     """Complex peak amplitude A of the f0 tone over the last whole periods.
 
     The phase refers to t = 0, so the tone is Re(A exp(j 2 pi f0 t)).
     """
-    start = _window(t, f0, periods)
-    y = _signal(t, y)
-    t = np.asarray(t, dtype=float)
+    return tone_amplitude(t, y, f0, periods)
 
-    raw_points = np.count_nonzero(t >= start)
-    count = max(_SAMPLES_PER_PERIOD * int(periods), 2 * raw_points)
-    grid = start + np.arange(count) * (int(periods) / f0 / count)
-    samples = np.interp(grid, t, y)
-    return complex(2.0 * np.mean(samples * np.exp(-2j * np.pi * f0 * grid)))
+
+def tone_power_dbm(t, v, f0, periods, r_load, order=1):
+    """Power of the tone at order * f0 of voltage v in the resistor r_load, in dBm (-inf for none)."""
+    if not r_load > 0:
+        raise ValueError(f"load resistance must be positive, got {r_load}")
+    amplitude = abs(tone_amplitude(t, v, f0, periods, order))
+    if amplitude == 0:
+        return -math.inf
+    return 10.0 * math.log10(amplitude ** 2 / (2.0 * r_load) / 1e-3)
 
 
 def fundamental_power_dbm(t, v, f0, periods, r_load):
     """Power of the f0 tone of voltage v in the resistor r_load, in dBm (-inf for no tone)."""
-    if not r_load > 0:
-        raise ValueError(f"load resistance must be positive, got {r_load}")
-    amplitude = abs(fundamental_amplitude(t, v, f0, periods))
-    if amplitude == 0:
-        return -math.inf
-    return 10.0 * math.log10(amplitude ** 2 / (2.0 * r_load) / 1e-3)
+    return tone_power_dbm(t, v, f0, periods, r_load)
 
 
 def mean_over_window(t, y, f0, periods):
@@ -129,6 +162,25 @@ def value_at_peaks(t, reference, signal, f0, periods):
         peak = int(np.argmax(np.interp(grid, t, reference)))
         values.append(float(np.interp(grid[peak], t, signal)))
     return float(np.mean(values))
+
+
+def stack_peaks(t, stacks, f0, periods):
+    """Peak drain-source voltages of the lower and upper devices of cascode stacks.
+
+    stacks holds one (drain, middle) pair of records per stack, with the lower device's
+    source at 0 V. Returns the highest middle voltage and the highest drain less middle
+    over the last whole periods.
+    """
+    if len(stacks) < 1:
+        raise ValueError("no stacks given")
+    start = _window(t, f0, periods)
+    inside = np.asarray(t, dtype=float) >= start
+    lower = upper = -math.inf
+    for drain, middle in stacks:
+        drain, middle = _signal(t, drain), _signal(t, middle)
+        lower = max(lower, float(np.max(middle[inside])))
+        upper = max(upper, float(np.max(drain[inside] - middle[inside])))
+    return lower, upper
 
 
 def dc_power_w(t, supplies, f0, periods):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""gm/ID, fT and on-resistance tables of the PA's lv and hv nMOS devices."""
+"""gm/ID, fT, on-resistance and capacitance tables of the PA's lv and hv nMOS devices."""
 
 import math
 import os
@@ -16,6 +16,7 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 NGSPICE_DIR = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "ngspice"
 TEMPLATE = Path(__file__).resolve().parent / "gmid_sweep.sp"
 STACK_TEMPLATE = Path(__file__).resolve().parent / "qmid_sweep.sp"
+CASCODE_TEMPLATE = Path(__file__).resolve().parent / "cdrain_sweep.sp"
 OUT_DIR = Path("build") / "gmid"
 RUN_DIR = OUT_DIR / "run"
 
@@ -59,6 +60,13 @@ CUTOFF_PER_UM = 0.1e-6
 STACK_DC_STEP = 0.005
 STACK_AC_STEP = 0.025
 PA_FREQ = 2.4e9
+
+# drain capacitance of one side of the drawn cascode, as in circuit/pa_cell.spice
+CASCODE = "cascode"
+CASCODE_HV_UNITS = 30
+CASCODE_HV_WIDTH = 100.0
+CASCODE_HV_FINGERS = 10
+DRAIN_VOLTAGES = (1.5, 1.75, 2.0, 2.25, 2.5, 2.75, 3.0)
 
 # Any of these in the ngspice output fails the run. A failed operating point
 # falls back to a transient one without an error, so that note counts too.
@@ -190,6 +198,28 @@ def stack_deck(corner):
         "capacitance_vectors": " ".join(f"cmid{index}" for index in range(1, count + 1)),
     }
     return STACK_TEMPLATE.read_text().format(**fields)
+
+
+def cascode_deck(corner):
+    spec = CORNERS[corner]
+    fields = {
+        "corner": corner,
+        "models": NGSPICE_DIR / "models",
+        "process": spec["process"],
+        "temp": spec["temp"],
+        "vdd_pa": f"{spec['vdd_pa']:g}",
+        "hv_width": f"{CASCODE_HV_WIDTH:g}",
+        "hv_length": f"{DEVICES['sg13_hv_nmos']['length']:g}",
+        "hv_fingers": CASCODE_HV_FINGERS,
+        "hv_units": CASCODE_HV_UNITS,
+        "lv_finger": f"{STACK_LV_FINGER:g}",
+        "lv_length": f"{DEVICES['sg13_lv_nmos']['length']:g}",
+        "lv_fingers": int(round(STACK_LV_WIDTH / STACK_LV_FINGER)),
+        "vdrain_start": f"{DRAIN_VOLTAGES[0]:g}",
+        "vdrain_list": " ".join(f"{voltage:.3f}" for voltage in DRAIN_VOLTAGES),
+        "ac_freq": f"{PA_FREQ:g}",
+    }
+    return CASCODE_TEMPLATE.read_text().format(**fields)
 
 
 def run_ngspice(name, deck):
@@ -354,6 +384,17 @@ def stack_rows(corner, run_dir):
     return rows
 
 
+def drain_rows(run_dir):
+    # columns are frequency, drain voltage and capacitance
+    path = run_dir / "capacitance.dat"
+    table = load_table(path, 3, len(DRAIN_VOLTAGES))
+    if not np.allclose(table[:, 1], DRAIN_VOLTAGES, atol=1e-6):
+        raise RunError(f"{path}: drain voltages do not match the sweep")
+    if np.any(table[:, 2] <= 0):
+        raise RunError(f"{path}: drain capacitance not positive")
+    return [(voltage, capacitance) for voltage, capacitance in zip(DRAIN_VOLTAGES, table[:, 2])]
+
+
 def at_gm_id(table, target):
     """Interpolate the table where gm/ID first falls to target above its peak."""
     ratio = table[:, SAT_COLUMNS.index("gm_id_per_v")]
@@ -387,6 +428,7 @@ def write_tables(run_dirs):
     ron_lines = []
     large_tables = {device: [] for device in DEVICES}
     stack_lines = []
+    drain_lines = []
 
     for corner, spec in CORNERS.items():
         ron_table = []
@@ -458,6 +500,20 @@ def write_tables(run_dirs):
             stack_lines.append(f"{corner:<10} {spec['vdd_pa']:>6.2f} {hv_width:>6.0f} {v_high:>7.3f} "
                                f"{q_mid:>7.3f} {loss:>6.1f}")
 
+        # cascode drain capacitance
+        rows = drain_rows(run_dirs[(CASCODE, corner)])
+        write_csv(OUT_DIR / f"cdrain_{corner}.csv",
+                  [f"one side of pa_cell: hv {CASCODE_HV_UNITS} units of {CASCODE_HV_WIDTH:g} um (ng = "
+                   f"{CASCODE_HV_FINGERS}, L = {DEVICES['sg13_hv_nmos']['length']:g} um) with its gate at "
+                   f"VDD_PA = {spec['vdd_pa']:g} V, over lv {STACK_LV_WIDTH:g} um "
+                   f"({STACK_LV_WIDTH / STACK_LV_FINGER:g} single fingers of {STACK_LV_FINGER:g} um) off, "
+                   f"{spec['process']}, {spec['temp']} C",
+                   f"cdrain is -Im(Id) / (2 pi f) from an ac analysis at {PA_FREQ / 1e9:g} GHz, "
+                   f"the devices alone, without the cell's wiring"],
+                  ["vdrain_v", "cdrain_f"], rows)
+        drain_lines.append(f"{corner:<10} {spec['vdd_pa']:>6.2f} "
+                           + " ".join(f"{capacitance * 1e12:>6.3f}" for _, capacitance in rows))
+
     lengths = ", ".join(f"{device} L = {spec['length']:g} um" for device, spec in DEVICES.items())
     return "\n".join([
         f"gm/ID sizing points, W = {WIDTH:g} um (ng = {FINGERS} x {WIDTH / FINGERS:g} um), {lengths}",
@@ -482,6 +538,13 @@ def write_tables(run_dirs):
         f"{'corner':<10} {'VDD_PA':>6} {'hv W':>6} {'V_high':>7} {'Q_mid':>7} {'loss':>6}",
         f"{'':<10} {'V':>6} {'um':>6} {'V':>7} {'pC':>7} {'mW':>6}",
         *stack_lines,
+        "",
+        f"Drain capacitance in pF of one side of a cell, hv {CASCODE_HV_UNITS} units of "
+        f"{CASCODE_HV_WIDTH:g} um with its gate at VDD_PA over the lv device off,",
+        f"at {PA_FREQ / 1e9:g} GHz, one column per drain voltage in V",
+        "",
+        f"{'corner':<10} {'VDD_PA':>6} " + " ".join(f"{voltage:>6.2f}" for voltage in DRAIN_VOLTAGES),
+        *drain_lines,
         "",
     ])
 
@@ -516,6 +579,7 @@ def main():
             for device in DEVICES:
                 decks[(device, corner)] = device_deck(device, corner)
             decks[(STACK, corner)] = stack_deck(corner)
+            decks[(CASCODE, corner)] = cascode_deck(corner)
     except RunError as error:
         sys.exit(f"gmid: {error}")
 

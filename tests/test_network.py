@@ -8,9 +8,14 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from scipy.optimize import brentq, minimize_scalar
 
-from measure.network import (NAMES, differential_impedance, efficiency_limit_pct,
-                             network_figures, shunt_equivalent)
+from measure.network import (GATE_NAMES, NAMES, capacitor_admittance, common_mode_figures,
+                             corner_table, differential_impedance, drain_capacitance,
+                             drain_impedances, efficiency_limit_pct, gate_capacitance_per_um,
+                             gate_impedances, in_parallel, network_figures, read_csv_table,
+                             resonance_hz, series_rc_admittance, shunt_equivalent,
+                             impedance_peak)
 from measure.spicedata import read_wrdata
 
 CASES = Path(__file__).parent / "cases"
@@ -28,8 +33,46 @@ Y_RL = 1 / 60 + 1 / (1j * OMEGA * 2e-9)
 EFFICIENCY_PCT = 100 * 0.625 / (6.25 + 25 / 3)
 
 
+# network_c.sp by hand, common mode: each drain is R and C to ground across L with 1 ohm in
+# series, (R, L, C) below, and each gate is 2.7 nH in series with 2.1 pF, with 0.2 pF across.
+F_CENTRE = 2.4417e9
+DRAIN_PARTS = {"p1p": (200, 0.8e-9, 2e-12), "p1n": (250, 0.9e-9, 1.8e-12),
+               "p2p": (300, 0.8e-9, 2.5e-12), "p2n": (150, 1e-9, 2e-12)}
+R_SERIES = 1.0
+# network_lv_nmos.csv at VB = 0.55 V, 1.1 fF/um over 600 um
+C_GATE = 0.66e-12
+
+
+def drain_z(drain, freq, c_extra):
+    r, inductance, capacitance = DRAIN_PARTS[drain]
+    omega = 2 * math.pi * freq
+    return 1 / (1 / r + 1 / (R_SERIES + 1j * omega * inductance) + 1j * omega * (capacitance + c_extra))
+
+
+def drain_resonance(drain, c_extra):
+    # Im(Y) = 0 where w^2 = 1 / (L C) - (r / L)^2
+    _, inductance, capacitance = DRAIN_PARTS[drain]
+    return math.sqrt(1 / (inductance * (capacitance + c_extra)) - (R_SERIES / inductance) ** 2) / (2 * math.pi)
+
+
+def gate_y(freq):
+    omega = 2 * math.pi * freq
+    return (1 / (1j * omega * 2.7e-9 + 1 / (1j * omega * 2.1e-12)) + 1j * omega * (0.2e-12 + C_GATE)
+            + 1 / (85 + 1 / (1j * omega * 0.44e-12)))
+
+
+def gate_resonance():
+    return brentq(lambda freq: gate_y(freq).imag, 2.5e9, 5e9)
+
+
 def case(name):
     return read_wrdata(CASES / f"network_{name}.txt", NAMES)
+
+
+def loaded_drains(table, c_extra):
+    freq = table["frequency"].real
+    return freq, {drain: in_parallel(z, capacitor_admittance(freq, c_extra))
+                  for drain, z in drain_impedances(table).items()}
 
 
 def test_resistor_network():
@@ -133,10 +176,142 @@ def test_bad_figures():
         network_figures(broken, F0, 50.0)
 
 
-def run_post(folder):
+def test_drain_common_mode():
+    for c_extra in (0.0, 1.2e-12):
+        freq, loaded = loaded_drains(case("c"), c_extra)
+        figures = common_mode_figures(freq, loaded, F_CENTRE)
+
+        # the worst drain by hand, highest |Z| at each frequency, resonance nearest f0
+        for name, harmonic in (("f0", 1), ("2f0", 2)):
+            worst = max((drain_z(drain, harmonic * F_CENTRE, c_extra) for drain in DRAIN_PARTS), key=abs)
+            assert complex(figures[f"{name}_re"], figures[f"{name}_im"]) == pytest.approx(worst, rel=1e-6)
+        nearest = min((drain_resonance(drain, c_extra) for drain in DRAIN_PARTS),
+                      key=lambda value: abs(value - F_CENTRE))
+        assert figures["resonance"] == pytest.approx(nearest, rel=1e-5)
+
+    # with 1.2 pF the worst are p2n at f0, p1n at 2 f0 and p2n's resonance, 2.81 GHz
+    assert complex(figures["f0_re"], figures["f0_im"]) == pytest.approx(drain_z("p2n", F_CENTRE, 1.2e-12), rel=1e-6)
+    assert complex(figures["2f0_re"], figures["2f0_im"]) == pytest.approx(
+        drain_z("p1n", 2 * F_CENTRE, 1.2e-12), rel=1e-6)
+    assert figures["resonance"] == pytest.approx(2.809e9, rel=1e-3)
+    assert figures["f0_im"] > 0 > figures["2f0_im"]
+
+
+def test_worst_drain_in_both_orders():
+    table = case("c")
+    swapped = dict(table)
+    for first, second in (("p1p", "p2n"), ("p1n", "p2p")):
+        for one, two in ((f"v({first})", f"v({second})"), (f"i(vd{first[1:]})", f"i(vd{second[1:]})")):
+            swapped[one], swapped[two] = table[two], table[one]
+
+    freq, straight = loaded_drains(table, 1.2e-12)
+    _, reordered = loaded_drains(swapped, 1.2e-12)
+    assert reordered["p1p"] == pytest.approx(straight["p2n"])
+    assert common_mode_figures(freq, reordered, F_CENTRE) == pytest.approx(
+        common_mode_figures(freq, straight, F_CENTRE), rel=1e-12)
+
+
+def test_gate_common_mode():
+    table = read_wrdata(CASES / "network_c_gates.txt", GATE_NAMES)
+    freq = table["frequency"].real
+    load = capacitor_admittance(freq, C_GATE) + series_rc_admittance(freq, 85.0, 0.44e-12)
+    loaded = {gate: in_parallel(z, load) for gate, z in gate_impedances(table).items()}
+    figures = common_mode_figures(freq, loaded, F_CENTRE)
+
+    assert complex(figures["f0_re"], figures["f0_im"]) == pytest.approx(1 / gate_y(F_CENTRE), rel=1e-6)
+    assert complex(figures["2f0_re"], figures["2f0_im"]) == pytest.approx(1 / gate_y(2 * F_CENTRE), rel=1e-6)
+
+    # the series resonance near 2.4 GHz is passed over, and the sweep's steps of f0 / 20
+    # place the damped parallel one within 0.1 %
+    assert figures["resonance"] == pytest.approx(gate_resonance(), rel=1e-3)
+    assert figures["resonance"] > 3e9
+
+
+def test_admittances():
+    assert capacitor_admittance(1 / (2 * math.pi), 1e-12) == pytest.approx(1e-12j)
+    # 1 / (w C) equal to R
+    freq = 1 / (2 * math.pi * 50 * 1e-12)
+    assert series_rc_admittance(freq, 50.0, 1e-12) == pytest.approx((1 + 1j) / 100)
+    assert in_parallel(100.0, 0.01, 0.02j) == pytest.approx(1 / (0.02 + 0.02j))
+
+
+def test_resonance_picks_the_highest_peak():
+    freq = np.linspace(1e9, 6e9, 501)
+    omega = 2 * np.pi * freq
+
+    def tank(r, f_resonance):
+        inductance = 1e-9
+        capacitance = 1 / ((2 * math.pi * f_resonance) ** 2 * inductance)
+        return 1 / (1 / r + 1 / (1j * omega * inductance) + 1j * omega * capacitance)
+
+    # two tanks in series, one peak each, and a series resonance between them
+    assert resonance_hz(freq, tank(100, 2e9) + tank(500, 4e9)) == pytest.approx(4e9, rel=0.05)
+    assert resonance_hz(freq, tank(500, 2e9) + tank(100, 4e9)) == pytest.approx(2e9, rel=0.05)
+
+    with pytest.raises(ValueError, match="no parallel resonance"):
+        resonance_hz(freq, 1j * omega * 1e-9)
+    with pytest.raises(ValueError, match="no point at"):
+        common_mode_figures(freq, {"a": tank(100, 4e9)}, F_CENTRE)
+
+
+def test_device_tables(tmp_path):
+    drains = CASES / "network_cdrain.csv"
+    assert drain_capacitance(drains, 1.5) == pytest.approx(1.2e-12)
+    assert drain_capacitance(drains, 3.0) == pytest.approx(0.9e-12)
+    assert drain_capacitance(drains, 2.25) == pytest.approx(1.05e-12)
+    assert gate_capacitance_per_um(CASES / "network_lv_nmos.csv", 0.55) == pytest.approx(1.1e-15)
+    with pytest.raises(ValueError, match="outside"):
+        drain_capacitance(drains, 3.3)
+    with pytest.raises(ValueError, match="outside"):
+        gate_capacitance_per_um(CASES / "network_lv_nmos.csv", 0.45)
+
+    (tmp_path / "cdrain_typ.csv").write_text(drains.read_text())
+    assert corner_table(tmp_path, "cdrain", "typ") == tmp_path / "cdrain_typ.csv"
+    with pytest.raises(ValueError, match="SIGNOFF_CORNER"):
+        corner_table(tmp_path, "cdrain", "")
+    with pytest.raises(ValueError, match="no such table"):
+        corner_table(tmp_path, "cdrain", "slow_hot")
+
+    lines = drains.read_text().splitlines()
+    columns = ("vdrain_v", "cdrain_f")
+    garbled = {
+        "nan": ("non-finite", lines[:-1] + ["3,nan"]),
+        "inf": ("non-finite", lines[:-1] + ["3,inf"]),
+        "text": ("not numeric", lines[:-1] + ["3,0.9 pF"]),
+        "short": ("fields", lines[:-1] + ["3"]),
+        "header": ("no column cdrain_f", [line.replace("cdrain_f", "c_f") for line in lines]),
+        "empty": ("no rows", lines[:3]),
+        "falling": ("does not rise", lines[:3] + lines[4:2:-1] + lines[5:]),
+    }
+    for name, (message, text) in garbled.items():
+        path = tmp_path / f"{name}.csv"
+        path.write_text("\n".join(text) + "\n")
+        with pytest.raises(ValueError, match=message):
+            drain_capacitance(path, 1.5)
+    with pytest.raises(ValueError, match="cannot read"):
+        read_csv_table(tmp_path / "missing.csv", columns)
+
+
+def run_post(folder, corner="typ", root=None):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(POST)], env=environment, capture_output=True,
-                          text=True, check=False)
+    environment.pop("SIGNOFF_CORNER", None)
+    if corner is not None:
+        environment["SIGNOFF_CORNER"] = corner
+    return subprocess.run([sys.executable, str(POST)], env=environment, cwd=root or folder,
+                          capture_output=True, text=True, check=False)
+
+
+def post_folder(root):
+    gmid = root / "build" / "gmid"
+    gmid.mkdir(parents=True)
+    (gmid / "cdrain_typ.csv").write_text((CASES / "network_cdrain.csv").read_text())
+    (gmid / "sg13_lv_nmos_typ.csv").write_text((CASES / "network_lv_nmos.csv").read_text())
+    folder = root / "run"
+    folder.mkdir()
+    for target, source in (("network.txt", "network_a.txt"), ("network_cm.txt", "network_c.txt"),
+                           ("network_gates.txt", "network_c_gates.txt"), ("network_op.txt", "network_c_op.txt")):
+        (folder / target).write_text((CASES / source).read_text())
+    return folder
 
 
 def test_post_script(tmp_path):
@@ -144,10 +319,99 @@ def test_post_script(tmp_path):
     assert result.returncode != 0
     assert "post_network" in result.stderr
 
-    (tmp_path / "network.txt").write_text((CASES / "network_a.txt").read_text())
-    result = run_post(tmp_path)
+    folder = post_folder(tmp_path)
+    result = run_post(folder, root=tmp_path)
     assert result.returncode == 0, result.stderr
-    printed = dict(line.split(" = ") for line in result.stdout.splitlines())
-    assert float(printed["eff_pct"]) == pytest.approx(EFFICIENCY_PCT, abs=1e-3)
-    assert float(printed["rp1_ohm"]) == pytest.approx(80.0, abs=1e-3)
-    assert float(printed["eff_limit_pct"]) == pytest.approx(66.119, abs=1e-3)
+    printed = {name: float(value) for name, value in (line.split(" = ") for line in result.stdout.splitlines())}
+    assert printed["eff_pct"] == pytest.approx(EFFICIENCY_PCT, abs=1e-3)
+    assert printed["rp1_ohm"] == pytest.approx(80.0, abs=1e-3)
+    assert printed["eff_limit_pct"] == pytest.approx(66.119, abs=1e-3)
+
+    # drains with 1.2 pF at 1.5 V and 0.9 pF at 3 V
+    for suffix, c_drain in (("1v5", 1.2e-12), ("3v0", 0.9e-12)):
+        assert printed[f"cdrain_pf_{suffix}"] == pytest.approx(c_drain * 1e12)
+        for name, harmonic in (("f0", 1), ("2f0", 2)):
+            worst = max((drain_z(drain, harmonic * F_CENTRE, c_drain) for drain in DRAIN_PARTS), key=abs)
+            assert printed[f"zcm_{name}_re_ohm_{suffix}"] == pytest.approx(worst.real, abs=2e-3)
+            assert printed[f"zcm_{name}_im_ohm_{suffix}"] == pytest.approx(worst.imag, abs=2e-3)
+        nearest = min((drain_resonance(drain, c_drain) for drain in DRAIN_PARTS),
+                      key=lambda value: abs(value - F_CENTRE))
+        assert printed[f"fcm_ghz_{suffix}"] == pytest.approx(nearest / 1e9, abs=2e-4)
+
+    assert printed["vb_v"] == pytest.approx(0.55)
+    assert printed["cgate_pf"] == pytest.approx(C_GATE * 1e12)
+    for name, harmonic in (("f0", 1), ("2f0", 2)):
+        z = 1 / gate_y(harmonic * F_CENTRE)
+        assert printed[f"zgcm_{name}_re_ohm"] == pytest.approx(z.real, abs=2e-3)
+        assert printed[f"zgcm_{name}_im_ohm"] == pytest.approx(z.imag, abs=2e-3)
+    # the gates' figure is the peak of |Z|, found by hand here on gate_y
+    peak = minimize_scalar(lambda f: -abs(1 / gate_y(f)), bounds=(3e9, 4.5e9), method="bounded",
+                           options={"xatol": 1e3})
+    assert printed["zgcm_max_ghz"] == pytest.approx(peak.x / 1e9, rel=1e-2)
+    assert printed["zgcm_max_ohm"] == pytest.approx(-peak.fun, rel=1e-2)
+
+
+def test_post_script_needs_its_corner(tmp_path):
+    folder = post_folder(tmp_path)
+
+    result = run_post(folder, corner=None, root=tmp_path)
+    assert result.returncode != 0
+    assert "SIGNOFF_CORNER" in result.stderr
+
+    result = run_post(folder, corner="slow_hot", root=tmp_path)
+    assert result.returncode != 0
+    assert "cdrain_slow_hot.csv" in result.stderr
+
+    # the lv table alone missing fails too
+    (tmp_path / "build" / "gmid" / "sg13_lv_nmos_typ.csv").unlink()
+    result = run_post(folder, root=tmp_path)
+    assert result.returncode != 0
+    assert "sg13_lv_nmos_typ.csv" in result.stderr
+
+    # a dead bias core leaves VB near 0 V
+    post_folder(tmp_path / "dead")
+    op = tmp_path / "dead" / "run" / "network_op.txt"
+    op.write_text(op.read_text().replace("5.50000000e-01", "2.00000000e-03"))
+    result = run_post(tmp_path / "dead" / "run", root=tmp_path / "dead")
+    assert result.returncode != 0
+    assert "not running" in result.stderr
+
+
+def parallel_tank(freq, r, l, f_resonance):
+    omega = 2 * np.pi * freq
+    c = 1 / ((2 * np.pi * f_resonance) ** 2 * l)
+    return 1 / (1 / r + 1 / (1j * omega * l) + 1j * omega * c)
+
+
+def test_impedance_peak_of_a_tank():
+    freq = np.linspace(1e9, 6e9, 5001)
+
+    # a parallel R, L and C peaks at R exactly at 1 / (2 pi sqrt(L C))
+    peak_hz, peak_ohm = impedance_peak(freq, parallel_tank(freq, 120.0, 1e-9, 3.1e9))
+    assert peak_hz == pytest.approx(3.1e9, abs=1e6)
+    assert peak_ohm == pytest.approx(120.0, rel=1e-4)
+
+
+@pytest.mark.parametrize("resistances", [(200.0, 80.0), (80.0, 200.0)])
+def test_impedance_peak_takes_the_highest(resistances):
+    freq = np.linspace(1e9, 6e9, 5001)
+    z = parallel_tank(freq, resistances[0], 1e-9, 2.0e9) + parallel_tank(freq, resistances[1], 0.5e-9, 5.0e9)
+
+    # the tanks sit far apart, so each peak keeps its own R and frequency within a few %
+    peak_hz, peak_ohm = impedance_peak(freq, z)
+    assert peak_hz == pytest.approx(2.0e9 if resistances[0] > resistances[1] else 5.0e9, rel=0.03)
+    assert peak_ohm == pytest.approx(max(resistances), rel=0.03)
+
+
+def test_impedance_peak_at_an_end_and_bad_input():
+    freq = np.linspace(1e9, 6e9, 501)
+
+    # a capacitor alone is largest at the lowest frequency
+    peak_hz, peak_ohm = impedance_peak(freq, 1 / (2j * np.pi * freq * 1e-12))
+    assert peak_hz == pytest.approx(1e9)
+    assert peak_ohm == pytest.approx(1 / (2 * np.pi * 1e9 * 1e-12))
+
+    with pytest.raises(ValueError, match="three points"):
+        impedance_peak(freq[:2], freq[:2])
+    with pytest.raises(ValueError, match="non-finite"):
+        impedance_peak(freq, np.where(freq > 3e9, np.inf, 1.0))

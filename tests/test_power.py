@@ -8,7 +8,8 @@ import pytest
 
 from measure.power import (available_power_w, dc_power_w, density_at, fundamental_amplitude,
                            fundamental_power_dbm, mean_over_window, noise_dbm_per_hz, pae_pct,
-                           parting_pct, resistor_power_w, value_at_peaks)
+                           parting_pct, resistor_power_w, stack_peaks, tone_amplitude,
+                           tone_power_dbm, value_at_peaks)
 from measure.spicedata import read_wrdata
 
 F0 = 2.4e9
@@ -246,3 +247,32 @@ def test_parting_rejects_bad_input():
         parting_pct(t, [flat], F0, 12)
     with pytest.raises(ValueError):
         parting_pct(t[:10], [push_pull(t[:10], 2.0)], F0, 12)
+
+
+def test_harmonic_power_and_window_from_a_start():
+    t = uneven_time()
+    v = 0.3 + 1.0 * np.sin(OMEGA * t) + np.where(t < 10 / F0, 0.1, 0.05) * np.cos(3 * OMEGA * t + 0.2)
+
+    # 0.05 V peak of the third harmonic in 50 ohm is 25 uW, -16.0 dBm, 26 dB under 1 V
+    assert tone_power_dbm(t, v, F0, 10, 50.0, order=3) == pytest.approx(-16.021, abs=0.01)
+    assert tone_power_dbm(t, v, F0, 10, 50.0, order=2) < -80
+    assert tone_amplitude(t, v, F0, 4, order=3, start=2 / F0) == pytest.approx(0.1 * np.exp(0.2j), abs=1e-4)
+    with pytest.raises(ValueError, match="outside the record"):
+        tone_amplitude(t, v, F0, 4, start=17 / F0)
+    with pytest.raises(ValueError, match="order"):
+        tone_amplitude(t, v, F0, 4, order=0)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_stack_peaks(swap):
+    t = uneven_time()
+    wave = np.sin(OMEGA * t)
+    first = (1.5 + 1.2 * wave, 0.6 + 0.3 * np.clip(wave, 0, None))
+    second = (1.5 + 1.0 * wave, 0.5 + 0.5 * np.clip(wave, 0, None))
+    stacks = [second, first] if swap else [first, second]
+
+    lower, upper = stack_peaks(t, stacks, F0, 10)
+    assert lower == pytest.approx(1.0, abs=1e-3)
+    assert upper == pytest.approx(1.8, abs=1e-3)
+    with pytest.raises(ValueError, match="no stacks"):
+        stack_peaks(t, [], F0, 10)
