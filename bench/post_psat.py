@@ -21,6 +21,7 @@ QUIET_END = 1.9e-9      # drive starts at 2 ns
 R_LOAD = 50.0
 R_SOURCE = 100.0
 R_ISOLATION = 50.0      # pa_xfmr's isolation resistors between the cells, nominal
+R_CENTRE_TAP = 30.0     # pa_tank's centre-tap resistors to VB, nominal
 
 CELLS = ("a", "b")
 SIDES = (("p", "sp"), ("n", "sn"))
@@ -38,6 +39,7 @@ def main(folder, f0):
     for cell in CELLS:
         for side, source in SIDES:
             names += [f"v(xdut.g{side}{cell})", f"v(xdut.d{side}{cell}_c)", f"v(xdut.xcell{cell}.{source})"]
+    names += [f"v(xdut.xtank{cell}.ct)" for cell in CELLS] + ["v(xdut.vb)"]
     table = read_wrdata(os.path.join(folder, "psat_tran.txt"), names)
     t = table["time"]
 
@@ -90,6 +92,9 @@ def main(folder, f0):
     isolation = sum(resistor_power_w(t, table[f"v(xdut.d{side}a_c)"], table[f"v(xdut.d{side}b_c)"],
                                      R_ISOLATION, f0, PERIODS) for side, _ in SIDES)
 
+    damping = sum(resistor_power_w(t, table[f"v(xdut.xtank{cell}.ct)"], table["v(xdut.vb)"], R_CENTRE_TAP,
+                                   f0, PERIODS) for cell in CELLS)
+
     parting = parting_pct(t, [(table[f"v(xdut.dp{cell}_c)"], table[f"v(xdut.dn{cell}_c)"]) for cell in CELLS],
                           f0, PERIODS)
 
@@ -113,6 +118,7 @@ def main(folder, f0):
     print(f"vds_lv_max_v = {vds_lv:.4f}")
     print(f"vds_hv_max_v = {vds_hv:.4f}")
     print(f"isolation_mw = {1e3 * isolation:.5f}")
+    print(f"centre_tap_mw = {1e3 * damping:.5f}")
     print(f"parting_pct = {parting:.4f}")
     for order, level in harmonics.items():
         print(f"h{order}_dbm = {level:.3f}")

@@ -24,8 +24,8 @@ Rload RFOUT 0 50
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.dpa_c) v(xdut.dna_c) v(xdut.dpb_c) v(xdut.dnb_c) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+save v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.dpa_c) v(xdut.dna_c) v(xdut.dpb_c) v(xdut.dnb_c) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn) v(xdut.xtanka.ct) v(xdut.xtankb.ct) v(xdut.vb)
 tran 2p 30n 0 2p
-wrdata psat_tran.txt v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.dpa_c) v(xdut.dna_c) v(xdut.dpb_c) v(xdut.dnb_c) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+wrdata psat_tran.txt v(sp) v(sn) v(RFOUT) i(Vvdd) i(Vvdd_pa) v(VDD) v(VDD_PA) v(xdut.drv_p) v(xdut.drv_n) v(xdut.gpa) v(xdut.gna) v(xdut.gpb) v(xdut.gnb) v(xdut.dpa_c) v(xdut.dna_c) v(xdut.dpb_c) v(xdut.dnb_c) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn) v(xdut.xtanka.ct) v(xdut.xtankb.ct) v(xdut.vb)
 .endc
 .end
