@@ -11,7 +11,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions network model signoff layout extract lvs-klayout layout-png datasheet clean
+.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout extract lvs-klayout layout-png datasheet clean
 
 setup: $(STAMP)
 
@@ -27,8 +27,12 @@ gmid: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
-psat sparam bias noise network model: $(STAMP)
+psat sparam bias noise network model even_mode: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ
+
+# The 3:1 load's rows are at fast_cold, with both supplies at their maximum.
+ruggedness: $(STAMP)
+	signoff sim $(CONFIG) $@ --corner fast_cold
 
 # The bench probes devices by their schematic names, which extraction renumbers.
 junctions: $(STAMP)

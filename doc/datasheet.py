@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
-"""Curves and the characteristics table of doc/datasheet.rst, from a signoff run of signoff/jabex.toml."""
+"""Curves and generated tables of doc/datasheet.rst, from a signoff run of signoff/jabex.toml."""
 
 import argparse
 import csv
 import datetime
 import json
+import math
 import os
 import re
 import sys
@@ -15,6 +16,7 @@ import numpy as np
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+from matplotlib.lines import Line2D  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -25,6 +27,14 @@ CORNERS = ("typ", "slow_hot", "fast_cold", "slow_cold")
 COLORS = {"typ": "black", "slow_hot": "tab:red", "fast_cold": "tab:blue", "slow_cold": "tab:purple"}
 PSAT_DRIVE_DBM = 5.0
 GAIN_BAND = (1e9, 4e9)
+
+# 2.4 GHz ISM band
+BAND = (2.4e9, 2.4835e9)
+BAND_POINTS = (2.4e9, 2.4417e9, 2.4835e9)
+EDGES = (BAND_POINTS[0], BAND_POINTS[-1])
+BAND_SWEEP = (2.3e9, 2.6e9)
+PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
+RUGGED_CORNER = "fast_cold"
 
 # Rows in the order of the table, with their source and the symbol of the datasheet
 ROWS = [
@@ -43,7 +53,20 @@ ROWS = [
     ("bias_running", "VB in the running operating point", "VB", "extraction"),
     ("lv_stress", "Peak drain-source voltage, sg13_lv_nmos, at Psat", "", "extraction"),
     ("hv_stress", "Peak drain-source voltage, sg13_hv_nmos, at Psat", "", "extraction"),
+    ("psat_band", "Psat at 2.400, 2.4417 and 2.4835 GHz, 5 dBm available drive", "Psat", "extraction"),
+    ("pae_band", "PAE at Psat, 2.400, 2.4417 and 2.4835 GHz", "PAE", "extraction"),
+    ("gain_band", "Least small-signal gain, 2.400 to 2.4835 GHz", "S21", "extraction"),
+    ("h2_band", "Second harmonic at Psat, 2.400, 2.4417 and 2.4835 GHz", "H2", "extraction"),
+    ("even_mode", "Common-mode decay 10 ns after a kick, 2.400 and 2.4835 GHz", "", "extraction"),
+    ("ruggedness_lv", "Peak drain-source voltage, sg13_lv_nmos, 3:1 load, fast_cold", "", "extraction"),
+    ("ruggedness_hv", "Peak drain-source voltage, sg13_hv_nmos, 3:1 load, fast_cold", "", "extraction"),
+    ("ruggedness_spur", "Largest line that is not a harmonic, 3:1 load, fast_cold", "", "extraction"),
 ]
+
+# A row over the band gives as typical its value at the typical corner and the band centre.
+# Rows with other points at typ (samples, supplies, the band edges alone) leave Typ empty.
+TYPICAL = ("typ", f"typ f0={BAND_POINTS[1]}")
+
 SOURCES = {
     "extraction": "extracted core",
     "model": "model",
@@ -169,13 +192,150 @@ def plot_gain(run, out):
     plt.close(figure)
 
 
-def circuit_psat(folder):
-    """pout_dbm and pae_pct that post_psat printed in one run folder, or None if it is absent."""
+def post_figures(folder, names, f0):
+    """Figures that a bench's post script printed in one run folder at the frequency f0."""
+    if not folder.is_dir():
+        raise ValueError(f"run folder {folder} is missing")
     log = folder / "post.log"
     if not log.is_file():
-        return None
-    figures = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
-    return float(figures["pout_dbm"]), float(figures["pae_pct"])
+        raise ValueError(f"{log} is missing")
+    printed = dict(re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text()))
+    figures = {}
+    for name in ("f0_ghz",) + tuple(names):
+        if name not in printed:
+            raise ValueError(f"{log} has no {name}")
+        try:
+            figures[name] = float(printed[name])
+        except ValueError:
+            raise ValueError(f"{log}: {name} = {printed[name]} is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise ValueError(f"{log}: {name} = {printed[name]} is not finite")
+    if abs(figures["f0_ghz"] * 1e9 - f0) > 1e5:
+        raise ValueError(f"{log} is at {figures['f0_ghz']} GHz, not {ghz(f0)} GHz")
+    return figures
+
+
+def ghz(f0):
+    text = f"{f0 / 1e9:.4f}"
+    return text[:-1] if text.endswith("0") else text
+
+
+BAND_PSAT = ("pout_dbm", "pae_pct", "h2_dbc", "h2_dbm", "h3_dbc", "h3_dbm")
+RUGGED = ("pout_dbm", "vds_lv_max_v", "vds_hv_max_v", "parting_pct", "spur_dbc", "spur_ghz")
+
+
+def band_psat(run, corner, f0):
+    return post_figures(run.bench("psat", f"{corner}_f0_{f0}"), BAND_PSAT, f0)
+
+
+def band_gain(run, corner):
+    """Frequencies and |S21| in dB of the sparam bench's sweep around the band."""
+    path = run.bench("sparam", corner) / "sparam_band.txt"
+    if not path.is_file():
+        raise ValueError(f"{path} is missing")
+    freqs, s2 = read_two_port(path)
+    if freqs[0] > BAND_SWEEP[0] * 1.001 or freqs[-1] < BAND_SWEEP[1] * 0.999:
+        raise ValueError(f"{path} covers {freqs[0] / 1e9:.3f} to {freqs[-1] / 1e9:.3f} GHz, "
+                         f"not {BAND_SWEEP[0] / 1e9} to {BAND_SWEEP[1] / 1e9} GHz")
+    magnitude = np.abs(s2[:, 1, 0])
+    if np.any(magnitude == 0) or not np.all(np.isfinite(magnitude)):
+        raise ValueError(f"{path}: S21 is zero or not finite at some frequency")
+    return freqs, 20 * np.log10(magnitude)
+
+
+def plot_band(run, out):
+    figure, (gain, harmonics) = plt.subplots(1, 2, figsize=(7.5, 3.4))
+    points = np.array(BAND_POINTS) / 1e9
+    for corner in CORNERS:
+        freqs, gain_db = band_gain(run, corner)
+        gain.plot(freqs / 1e9, gain_db, color=COLORS[corner], label=corner)
+        figures = [band_psat(run, corner, f0) for f0 in BAND_POINTS]
+        harmonics.plot(points, [entry["h2_dbc"] for entry in figures], "o-", ms=3, color=COLORS[corner])
+        harmonics.plot(points, [entry["h3_dbc"] for entry in figures], "s--", ms=3, color=COLORS[corner])
+    gain.axvspan(BAND[0] / 1e9, BAND[1] / 1e9, color="tab:green", alpha=0.12, lw=0)
+    gain.set(xlabel="Frequency (GHz)", ylabel="Gain, |S21| (dB)", title="Gain, 2.400 to 2.4835 GHz shaded",
+             xlim=(BAND_SWEEP[0] / 1e9, BAND_SWEEP[1] / 1e9))
+    harmonics.set(xlabel="Frequency (GHz)", ylabel="Harmonic at RFOUT (dBc)", title="H2 and H3 at Psat")
+    harmonics.set_xticks(points, [ghz(f0) for f0 in BAND_POINTS])
+    harmonics.set_xlim(points[0] - 0.01, points[-1] + 0.01)
+    for axes in (gain, harmonics):
+        axes.grid(alpha=0.3)
+    gain.legend(fontsize=8, loc="upper left")
+    styles = [Line2D([], [], color="gray", marker="o", ms=3, label="H2"),
+              Line2D([], [], color="gray", marker="s", ms=3, ls="--", label="H3")]
+    harmonics.legend(handles=styles, fontsize=8, loc="center right")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(figure, run)
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def list_table(title, header, rows):
+    lines = ["", f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines
+
+
+def band_rst(run, out):
+    """Psat, PAE and harmonics at the band points, and the even mode at the band edges."""
+    rows = []
+    for corner in CORNERS:
+        for f0 in BAND_POINTS:
+            entry = band_psat(run, corner, f0)
+            rows.append([corner if f0 == BAND_POINTS[0] else "", ghz(f0),
+                         f"{entry['pout_dbm']:.2f}", f"{entry['pae_pct']:.1f}",
+                         f"{entry['h2_dbc']:.1f}", f"{entry['h2_dbm']:.1f}",
+                         f"{entry['h3_dbc']:.1f}", f"{entry['h3_dbm']:.1f}"])
+    lines = [f".. Generated by doc/datasheet.py from the {run.label}; do not edit."]
+    lines += list_table("Psat, PAE and harmonics at RFOUT, 5 dBm available drive",
+                        ["Corner", "Frequency (GHz)", "Psat (dBm)", "PAE (%)", "H2 (dBc)", "H2 (dBm)",
+                         "H3 (dBc)", "H3 (dBm)"], rows)
+
+    rows = []
+    for corner in CORNERS:
+        decay = [post_figures(run.bench("even_mode", f"{corner}_f0_{f0}"), ("cm_decay",), f0)["cm_decay"]
+                 for f0 in EDGES]
+        rows.append([corner] + [f"{value:.2g}" for value in decay])
+    lines += list_table("Common-mode decay at the drains, 10 ns after a kick, 5 dBm available drive",
+                        ["Corner"] + [f"{ghz(f0)} GHz" for f0 in EDGES], rows)
+    Path(out).write_text("\n".join(lines) + "\n")
+
+
+def ruggedness_rst(run, out):
+    """The 3:1 load at eight phases and three frequencies, and the worst of its figures."""
+    lines = [f".. Generated by doc/datasheet.py from the {run.label}; do not edit."]
+    cases = []
+    for f0 in BAND_POINTS:
+        rows = []
+        for phase in PHASES:
+            folder = run.bench("ruggedness", f"{RUGGED_CORNER}_f0_{f0}_phase_{phase}")
+            entry = post_figures(folder, RUGGED, f0)
+            cases.append((f0, phase, entry))
+            rows.append([str(phase), f"{entry['pout_dbm']:.2f}", f"{entry['vds_lv_max_v']:.3f}",
+                         f"{entry['vds_hv_max_v']:.3f}"])
+        lines += list_table(f"3:1 load at {ghz(f0)} GHz, {RUGGED_CORNER}, supplies at their maximum",
+                            ["Phase (deg)", "Pout (dBm)", "lv peak (V)", "hv peak (V)"], rows)
+
+    def worst(name, pick=max):
+        f0, phase, entry = pick(cases, key=lambda case: case[2][name])
+        return entry, f"{ghz(f0)} GHz, {phase} deg"
+
+    rows = []
+    entry, where = worst("vds_lv_max_v")
+    rows.append(["Peak drain-source voltage, sg13_lv_nmos", f"{entry['vds_lv_max_v']:.3f} V", where])
+    entry, where = worst("vds_hv_max_v")
+    rows.append(["Peak drain-source voltage, sg13_hv_nmos", f"{entry['vds_hv_max_v']:.3f} V", where])
+    entry, where = worst("pout_dbm", min)
+    rows.append(["Least power into the load", f"{entry['pout_dbm']:.2f} dBm", where])
+    entry, where = worst("spur_dbc")
+    rows.append(["Largest line that is not a harmonic",
+                 f"{entry['spur_dbc']:.1f} dBc at {entry['spur_ghz']:.3f} GHz", where])
+    entry, where = worst("parting_pct")
+    rows.append(["Parting of the halves and cells", f"{entry['parting_pct']:.3f} %", where])
+    lines += list_table(f"Worst of the {len(cases)} loads", ["Figure", "Worst", "Frequency, phase"], rows)
+    Path(out).write_text("\n".join(lines) + "\n")
 
 
 def plot_supply(run, out):
@@ -195,18 +355,16 @@ def plot_supply(run, out):
     # transistor points of the same run: typ itself, and the pdc row's 1.65 V run
     transistors = []
     for name, vdd_pa in (("typ", 1.5), ("typ_vdd_1.2_vdd_pa_1.65", 1.65)):
-        figures = circuit_psat(run.bench("psat", name))
-        if figures:
-            transistors.append((vdd_pa,) + figures)
+        figures = post_figures(run.bench("psat", name), ("pout_dbm", "pae_pct"), 2.4e9)
+        transistors.append((vdd_pa, figures["pout_dbm"], figures["pae_pct"]))
 
     figure, power = plt.subplots(figsize=(5.0, 3.4))
     efficiency = power.twinx()
     power.plot(supply, pout, "o-", color="black", label="Psat, model")
     efficiency.plot(supply, pae, "s--", color="tab:green", label="PAE, model")
-    if transistors:
-        vdd_pa, pout_t, pae_t = zip(*transistors)
-        power.plot(vdd_pa, pout_t, "x", ms=9, color="black", label="Psat, transistors")
-        efficiency.plot(vdd_pa, pae_t, "x", ms=9, color="tab:green", label="PAE, transistors")
+    vdd_pa, pout_t, pae_t = zip(*transistors)
+    power.plot(vdd_pa, pout_t, "x", ms=9, color="black", label="Psat, transistors")
+    efficiency.plot(vdd_pa, pae_t, "x", ms=9, color="tab:green", label="PAE, transistors")
     power.set(xlabel="VDD_PA (V)", ylabel="Psat (dBm)", title="Typical process, 27 C, 5 dBm drive", ylim=(14, 22))
     efficiency.set(ylabel="PAE (%)", ylim=(20, 40))
     power.grid(alpha=0.3)
@@ -240,7 +398,7 @@ def table_rst(run, out):
             raise ValueError(f"the run has no values of row {row}")
         entries = run.values[row]
         numbers = [value for _, value, _ in entries]
-        typical = [value for where, value, _ in entries if where == "typ"]
+        typical = [value for where, value, _ in entries if where in TYPICAL]
         unit = entries[0][2]
         lines += [
             f"   * - {text}",
@@ -307,9 +465,12 @@ def main():
     plot_drive(run, out / "datasheet_drive.png")
     plot_gain(run, out / "datasheet_gain.png")
     plot_supply(run, out / "datasheet_supply.png")
+    plot_band(run, out / "datasheet_band.png")
     table_rst(run, out / "datasheet_table.rst")
     model_rst(run, out / "datasheet_model.rst")
-    print(f"datasheet: curves and table from the {run.label}")
+    band_rst(run, out / "datasheet_band.rst")
+    ruggedness_rst(run, out / "datasheet_ruggedness.rst")
+    print(f"datasheet: curves and tables from the {run.label}")
 
 
 if __name__ == "__main__":

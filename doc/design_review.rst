@@ -238,10 +238,10 @@ commit 4b0f8ba that the README's results name, unless a row says otherwise.
        swing in each cell, and the difference between the cells), and the project's row
        ``parting`` holds it at 5 % or less in every mismatch sample at typ. The 10 samples
        were run once at slow_hot and fast_cold too.
-     - ``parting``: met, at most 3.09 % at typ. Outside CI (``signoff sim ... psat
-       --corner slow_hot`` and ``fast_cold``, each at its corner's supplies): 16.36 to
-       16.54 dBm with ``parting_pct`` at most 3.31 % at slow_hot, 20.31 to 20.42 dBm and
-       2.95 % at fast_cold. Without the resistors the typ samples gave 16.19 to 17.63 dBm and
+     - ``parting``: met, at most 3.08 % at typ. Outside CI (``signoff sim ... psat
+       --corner slow_hot`` and ``fast_cold``, each at its corner's supplies, after the band
+       work): 16.41 to 16.49 dBm with ``parting_pct`` at most 3.38 % at slow_hot, 20.25 to
+       20.33 dBm and 2.84 % at fast_cold. Without the resistors the typ samples gave 16.19 to 17.63 dBm and
        two did not settle (``doc/failures/cell_parting.rst``).
    * - 2
      - The common mode that both cells share in phase is not damped by the isolation resistors
@@ -251,7 +251,8 @@ commit 4b0f8ba that the README's results name, unless a row says otherwise.
      - None in this change. It is the even mode of the band work, with its seeded decay bench
        and rows at both band edges. At 2.4 GHz the drains' common mode stays at a few
        millivolts in every run here, mismatch samples included.
-     - Not covered yet: the band work's even_mode and h2 rows.
+     - Since the band work: the even_mode, h2_band and ruggedness rows, all met (see the
+       table below).
    * - 3
      - pa_tank keeps Q = 8 at 125 C, but a spiral's metal loss rises with temperature. If half
        of its loss is metal, Q falls to 6.7 at 125 C, and to 5.8 if all of it is.
@@ -267,9 +268,10 @@ commit 4b0f8ba that the README's results name, unless a row says otherwise.
      - minor
      - None in this change. Damping or shorting the gates' common mode at the centre tap did
        not stop the parting in scratch runs, and with the isolation resistors the gates'
-       common mode stays at about 1 mV in the samples looked at. It stays with the band work and
-       its gate-seeded case.
-     - Not covered yet: the band work's even_mode row.
+       common mode stays at about 1 mV in the samples looked at. The band work added the
+       30 ohm resistor, once its ruggedness bench showed the even mode growing under a 3:1
+       load at 2.4835 GHz (``doc/failures/even_mode.rst``).
+     - ruggedness_lv, ruggedness_hv and ruggedness_spur at fast_cold, met.
    * - 5
      - The isolation resistors are not rated for a failed cell: with one cell's drains at AC
        ground, each carries 18 to 22 mA rms, 1.8 to 2.2 mA/um against 1.2 mA/um.
@@ -291,3 +293,100 @@ about 1.5 with them; DC power at the top of both supplies is about 214 mW; the V
 core currents keeps about 0.2 V of headroom on each device at slow_cold; bias settling keeps more
 than ten times its margin; the tank's estimate (5.42 nH, 5.37 aF/um2 through the stack, 40 fF per
 end) holds, and wcs passives move the gain peak about 39 MHz down.
+
+Third cut: the even mode, the band and the ring
+-----------------------------------------------
+
+The plan for the band work, the four-cell ring and the drawn bias had one independent review, with
+only the specification, the plan and the landed circuits, by hand arithmetic. Case 0 is the one
+from the review of results above. Figures are from the sign-off run that the README's results name,
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - 0
+     - The power benches simulated an ``ng=10`` merge that lost 216 fF of each common-source
+       device's gate capacitance.
+     - serious
+     - Merge by ``m`` and retune (case 0 of the table above).
+     - The equivalence run of ``make extract``, in CI. Met.
+   * - 1
+     - A resistor from the midpoint of split tuning capacitors would carry the drains'
+       second-harmonic current, move their common-mode impedance at 2f0 from about 0.3 - j11.7
+       to 12 - j17 ohm, and cost 1.5 to 1.8 dB of Psat at slow_hot.
+     - serious
+     - The drains get no damping resistor. The even mode is damped at the gates instead, by
+       30 ohm in series with each ``pa_tank`` centre tap, which no differential or DC current
+       crosses (``doc/failures/even_mode.rst``).
+     - The network bench's common-mode port at every corner: the drains' common-mode impedance
+       at 2f0 is 0.64 - j15.3 ohm at slow_hot and 0.76 - j16.8 ohm at typ with the devices at
+       1.5 V (``make network`` and ``signoff sim ... network`` at the four corners). psat_band
+       at slow_hot: 16.46 dBm at 2.400 GHz and 16.41 dBm at 2.4835 GHz, met, with ``knee_v``
+       0.38 and 0.46 V.
+   * - 2
+     - Tuning wholly across the primary leaves the drains' common mode with the devices' own
+       capacitance, resonating with the half-primary near 2f0, and the hv device passes 3.3 V
+       under a 3:1 load.
+     - serious
+     - The tuning capacitors stay from each drain to VSS. ``make gmid`` tabulates the cascode's
+       drain capacitance from 1.5 to 3 V (``cdrain_CORNER.csv``), and the network bench adds
+       it to the common-mode port.
+     - The drains' common-mode resonance is 3.01 to 3.19 GHz with the devices at 1.5 V and
+       3.09 to 3.30 GHz at 3 V over the corners, clear of 2f0 (4.80 to 4.97 GHz).
+       ruggedness_hv at fast_cold, 24 load cases: at most 3.047 V, met.
+   * - 3
+     - A slowly growing even mode passes an amplitude row for tens of ns and hardly moves Pout.
+     - serious
+     - The ``even_mode`` bench kicks the drains' common mode under drive and measures what is
+       left 10 ns later. The row ``even_mode`` asks for at most 0.1 at both band edges.
+     - The bench fails the circuits of commit c626fdc at 2.4835 GHz (0.687 at typ, 0.702 at
+       fast_cold, in a scratch copy). even_mode: met, at most 0.0036 (fast_cold, 2.400 GHz).
+   * - 4
+     - The ring's Psat row at its 19.0 dBm budget leaves no room for the ring's own loss.
+     - serious
+     - The ring's row is 18.5 dBm at both band edges.
+     - Not built yet: the ring is listed in ``signoff/pending``.
+   * - 5
+     - The band, even-mode and ruggedness runs and the ring add 80 to 170 CPU-minutes to CI.
+     - serious
+     - Each new run uses the shortest window that its figure allows: the even-mode runs stop
+       10.8 ns after the kick (23.5 ns), the band runs are the psat deck, and the ruggedness
+       runs take 32 ns for a 24-period spectrum.
+     - The clean-clone CI time in the README.
+   * - 6
+     - Capacitors alone cannot step 50 ohm up for the ring's four secondaries.
+     - minor
+     - Cout alone, about 0.6 pF, in series ``cap_cmim`` within the MIM's rated voltage.
+     - Not built yet (the ring).
+   * - 7
+     - The uncoupled winding halves are what put the common-mode resonances near f0, and a
+       spiral's halves couple at about 0.5.
+     - minor
+     - ``pa_xfmr`` and ``pa_tank`` take the halves' coupling as a parameter ``kc`` that keeps
+       the whole winding's inductance, Q and k. It is 0 in the sign-off.
+     - One run outside CI with ``kc = 0.5`` in both (``doc/failures/even_mode.rst``): Psat at
+       least 16.10 dBm, PAE at least 23.6 %, H2 at most -70.9 dBc and the hv peak at most
+       2.64 V over the corners and the band, every row held.
+   * - 8
+     - The drawn bias loses its wire loads, but its routes to the other blocks are in no
+       extraction.
+     - minor
+     - The routes keep their wire loads in ``jabex_pa``.
+     - Not built yet (the drawn bias).
+   * - 9
+     - The ring's DC power, about 560 mW at the top of both supplies, is over 400 mW.
+     - minor
+     - That row is the two-cell IP's. The ring gets its own, 600 mW.
+     - Not built yet (the ring).
+
+The reviewer's check of the 30 ohm centre-tap resistor held: it carries no DC and no differential
+current, and its time constant with the gates is under 0.1 ns, so bias settling is unchanged
+(bias_settle met, at most 0.00013 %).
+

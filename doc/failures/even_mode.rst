@@ -88,7 +88,7 @@ Fix
 
 A 30 ohm ``rppd`` joins each ``pa_tank``'s centre tap to VB. The differential current never crosses
 the centre tap and the gates draw no DC current, so it moves neither the wanted mode nor the bias.
-It damps the gates' common mode, whose characteristic impedance is about 67 ohm a gate. The drains
+It damps the gates' common mode, whose characteristic impedance is about 67 ohm a gate, and the two resistors take at most 0.05 mW at Psat (``centre_tap_mw`` of the psat bench, fast_cold). The drains
 are left as they are, so their common-mode impedance at 2f0 stays small and reactive (0.76 - j16.8
 ohm at typ and 0.64 - j15.3 ohm at slow_hot, with the devices at 1.5 V, from the network bench's
 common-mode port). A resistor that carried the drains' second-harmonic current would lift the drain's

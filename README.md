@@ -1,23 +1,23 @@
 # Jabex
 
-Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm into 50 ohm at every corner, from a 100 ohm differential input and a 1.35 to 1.65 V drain supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves of [output power and PAE against drive](doc/datasheet_drive.png), [gain and stability against frequency](doc/datasheet_gain.png) and [Psat and PAE against the drain supply](doc/datasheet_supply.png).
+Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm into 50 ohm at every corner, from a 100 ohm differential input and a 1.35 to 1.65 V drain supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves of [output power and PAE against drive](doc/datasheet_drive.png), [gain and stability against frequency](doc/datasheet_gain.png) and [Psat and PAE against the drain supply](doc/datasheet_supply.png) and [gain and harmonics over the band](doc/datasheet_band.png).
 
 ## Results
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| function_typ | Psat at least 16 dBm, typical | 18.99 dBm | typ | extraction | met |
+| function_typ | Psat at least 16 dBm, typical | 18.96 dBm | typ | extraction | met |
 | psat | Psat at least 16 dBm | 16.46 dBm | slow_hot | extraction | met |
 | psat_mismatch | Psat at least 16 dBm, 10 samples | 18.91 dBm | typ, sample 7 | extraction | met |
-| pae | PAE at least 22 % | 25.45 % | slow_hot | extraction | met |
-| pae_stretch | PAE at least 35 %, typical (stretch) | 33.58 % | typ | extraction | missed, gates nothing |
-| gain | small-signal gain at least 15 dB | 19.55 dB | slow_hot | extraction | met |
-| gain_p1db | gain at 1 dB compression at least 10 dB | 18.54 dB | slow_hot | model | met |
-| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 0.96 dB | typ | model | met |
-| pdc | DC power at most 400 mW, typical | 281.13 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
+| pae | PAE at least 22 % | 25.52 % | slow_hot | extraction | met |
+| pae_stretch | PAE at least 35 %, typical (stretch) | 33.69 % | typ | extraction | missed, gates nothing |
+| gain | small-signal gain at least 15 dB | 19.72 dB | slow_hot | extraction | met |
+| gain_p1db | gain at 1 dB compression at least 10 dB | 18.55 dB | slow_hot | model | met |
+| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 0.93 dB | typ | model | met |
+| pdc | DC power at most 400 mW, typical | 277.45 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
 | stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0133 | slow_hot, at 10 GHz | extraction | met |
 | bias_settle | bias within 5 % 2 us after EN | 0.00013 % | slow_cold | extraction | met |
-| model_agreement | model against transistors within 0.5 dB | 0.118 dB | slow_cold | model | met |
+| model_agreement | model against transistors within 0.5 dB | 0.122 dB | slow_cold | model | met |
 | core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
 
 The project adds rows of its own, all met:
@@ -25,16 +25,24 @@ The project adds rows of its own, all met:
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | bias_running | VB in the running operating point at least 0.3 V | 0.563 V | fast_cold |
-| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 25.45 % | VDD 1.08 V, VDD_PA 1.35 V |
-| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.010 V | fast_cold |
-| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.491 V | fast_cold |
-| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 3.09 % | typ, sample 8 |
+| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 25.52 % | VDD 1.08 V, VDD_PA 1.35 V |
+| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.016 V | fast_cold |
+| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.470 V | fast_cold |
+| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 3.08 % | typ, sample 8 |
+| psat_band | Psat at least 16 dBm at 2.400, 2.4417 and 2.4835 GHz | 16.41 dBm | slow_hot, 2.4835 GHz |
+| pae_band | PAE at least 22 % at 2.400, 2.4417 and 2.4835 GHz | 24.60 % | slow_hot, 2.4835 GHz |
+| h2_band | second harmonic at RFOUT at most -40 dBc at 2.400, 2.4417 and 2.4835 GHz | -61.23 dBc | fast_cold, 2.4835 GHz |
+| gain_band | least small-signal gain from 2.400 to 2.4835 GHz at least 15 dB | 19.47 dB | slow_hot, 2.4835 GHz |
+| even_mode | drains' common mode 10 ns after a kick at most 0.1 of its value just after it, 2.400 and 2.4835 GHz | 0.0036 | fast_cold, 2.400 GHz |
+| ruggedness_lv | lv peak under a 3:1 load at eight phases at most 1.2 V, fast_cold, supplies at their maximum, 2.400, 2.4417 and 2.4835 GHz | 1.104 V | 2.400 GHz, 315 degrees |
+| ruggedness_hv | hv peak under the same loads at most 3.3 V | 3.047 V | 2.400 GHz, 90 degrees |
+| ruggedness_spur | largest line at RFOUT that is not a harmonic, under the same loads, at most -60 dBc | -74.6 dBc | 2.400 GHz, 45 degrees |
 
-Every row of the specification is met on the drawn core as Magic extracts it, and `signoff/pending` is empty. The stretch row pae_stretch (33.58 % against 35 %) is printed and gates nothing. The figures come from `signoff run --release` on each configuration at commit 4b0f8ba: `signoff/jabex.toml` signed off (SIGNOFF PASS, 16 of 16 rows, both circuit faults caught, 8.5 minutes on 8 cores) and so did `signoff/pa_core.toml` (SIGNOFF PASS: DRC, LVS, extraction, the symmetry row and the layout fault, 4 minutes). `.ci/run` on a clean clone of commit 173664b (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) then passed in 16 minutes 32 seconds on 8 cores, with both configurations at SIGNOFF PASS and a `values.csv` identical to the release run's.
+Every row of the specification and of the project is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. The stretch row pae_stretch (33.69 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit d8b89ab, which ended SIGNOFF OPEN: every row passed, and of the four planted-fault entries three were caught and one, `swapped_secondary` on the model's gain_p1db, is listed in `signoff/pending` (see the planted faults below). The drawn cells did not change in that commit, and `signoff/pa_core.toml` signed off in the clean-clone CI run below. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
-The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The mismatch rows share one draw among the fingers of each merged group, which overstates that group's mismatch, so they are conservative. The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat` at each corner and its supplies): 16.36 to 16.54 dBm with `parting_pct` at most 3.31 % at slow_hot, and 20.31 to 20.42 dBm with at most 2.95 % at fast_cold.
+The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The mismatch rows share one draw among the fingers of each merged group, which overstates that group's mismatch, so they are conservative. The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat --samples 10` at each corner and its supplies, commit 69da47a): 16.41 to 16.49 dBm with `parting_pct` at most 3.38 % at slow_hot, and 20.25 to 20.33 dBm with at most 2.84 % at fast_cold.
 
 ### Schematic against extraction
 
@@ -42,28 +50,28 @@ The schematics predict the drawn core only roughly, because the three netlists o
 
 | Netlist of pa_cell and pa_driver | Gain at 2.4 GHz | Psat | PAE |
 |---|---|---|---|
-| schematic (one instance of 120 fingers per lv device, estimated wiring) | 19.06 dB | 18.42 dBm | 29.78 % |
-| extraction (Magic's, merged by `m`, what every row uses) | 21.30 dB | 18.99 dBm | 33.58 % |
+| schematic (one instance of 120 fingers per lv device, estimated wiring) | 19.13 dB | 18.44 dBm | 29.93 % |
+| extraction (Magic's, merged by `m`, what every row uses) | 21.52 dB | 18.96 dBm | 33.69 % |
 
-The schematic and the extraction differ in three ways. The kit's lv model divides its outer fringe capacitance by the finger count, so the schematic's 120-finger device keeps 1/120 of it, where the extraction's single fingers keep all of it (about 0.2 pF more on each gate, half of it to the drain). The kit's pre-layout adders (`pre_layout=1`, the schematic's default) lengthen the overlap and add fringe to the hv device, which the extraction leaves to Magic. The schematic's wiring is estimated with `cparasitic`, where the extraction has Magic's wiring capacitance and 300 single hv fingers a side, each with the model's own gate resistance. The interstage is tuned on the extraction, so on the schematic the lighter gates resonate above the band and the gain is lower. On this circuit the schematic reads 2.2 dB low in gain and 0.6 dB low in Psat at typ, and a designer should tune on the extraction. With the first tuning the error had the other sign: the schematic gave 18.74 dB against 13.83 dB on the extraction, because then the interstage had been tuned on the lighter gates. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --schematic` and from the run of the results above.
+The schematic and the extraction differ in three ways. The kit's lv model divides its outer fringe capacitance by the finger count, so the schematic's 120-finger device keeps 1/120 of it, where the extraction's single fingers keep all of it (about 0.2 pF more on each gate, half of it to the drain). The kit's pre-layout adders (`pre_layout=1`, the schematic's default) lengthen the overlap and add fringe to the hv device, which the extraction leaves to Magic. The schematic's wiring is estimated with `cparasitic`, where the extraction has Magic's wiring capacitance and 300 single hv fingers a side, each with the model's own gate resistance. The interstage is tuned on the extraction, so on the schematic the lighter gates resonate above the band and the gain is lower. On this circuit the schematic reads 2.4 dB low in gain and 0.5 dB low in Psat at typ, and a designer should tune on the extraction. With the first tuning the error had the other sign: the schematic gave 18.74 dB against 13.83 dB on the extraction, because then the interstage had been tuned on the lighter gates. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --schematic` at commit 69da47a and from the run of the results above. Both read the gain from the sparam bench's 2.5 MHz sweep (see the benches below).
 
 ### Budget against measured
 
 | Quantity | Budget, typ | Measured, typ | Budget, slow_hot | Measured, slow_hot |
 |---|---|---|---|---|
-| Output power at 5 dBm drive | 18 dBm | 18.99 dBm | 16.5 dBm | 16.46 dBm |
+| Output power at 5 dBm drive | 18 dBm | 18.96 dBm | 16.5 dBm | 16.46 dBm |
 | Network efficiency, primaries to load | 64 % | 64.2 % | 64 % | 64.7 % |
 | Load at each primary, differential | 50 to 55 ohm | 65.8 ohm | 50 to 55 ohm | 62.4 ohm |
 | Drain swing, peak per side | 1.15 V | 1.43 V | 0.95 V | 1.04 V |
-| Gate swing, peak per side | 0.55 V | 0.48 V | 0.55 V | 0.42 V |
+| Gate swing, peak per side | 0.55 V | 0.47 V | 0.55 V | 0.41 V |
 | Knee, drain voltage at the current peak | | 0.19 V | 0.35 V | 0.38 V |
 | Quiescent current per common-source device | 5 to 8 mA | 14.5 mA | 5 to 8 mA | 17.3 mA |
 | Strap resistance per side, drain and source | 0.3 ohm | 0.21 ohm | 0.4 ohm | 0.28 ohm |
-| Drain DC power (VDD_PA), with the node loss | 210 mW | 207 mW | 166 mW | 147 mW |
+| Drain DC power (VDD_PA), with the node loss | 210 mW | 205 mW | 166 mW | 146 mW |
 | Driver and bias DC power (VDD) | 19 mW | 19.1 mW | 17 mW | 14.8 mW |
-| Total DC power | 229 mW | 226 mW | 183 mW | 162 mW |
-| PAE at Psat | 25.5 % | 33.6 % | 22.7 % | 25.5 % |
-| Small-signal gain | 20 dB | 21.3 dB | 17 dB | 19.6 dB |
+| Total DC power | 229 mW | 224 mW | 183 mW | 161 mW |
+| PAE at Psat | 25.5 % | 33.7 % | 22.7 % | 25.5 % |
+| Small-signal gain | 20 dB | 21.5 dB | 17 dB | 19.7 dB |
 | Least mu, 0.1 to 10 GHz | 1.05 | 1.016 | 1.05 | 1.013 |
 | Bias error 2 us after EN | under 1 % | 0.00005 % | under 1 % | 0.00006 % |
 
@@ -96,17 +104,27 @@ The kit's hv model adds its 35 ohm gate resistance once per instance. The cascod
 
 ### Interstage
 
-The cells' gates are resonated by `pa_tank`, a centre-tapped 5.4 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap. With the cell's 0.44 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance. It is tuned on the drawn core's extraction so that the small-signal gain peaks at the band centre, 2.44 GHz, at typ. The kit has no inductor model, so `pa_tank` is an ideal inductor with its loss as a series resistance and an estimate of a real spiral's self-capacitance (40 fF from each end to VSS and 30 fF across each half, for a 3-turn TopMetal2 octagon about 315 um across; the basis is given beside it in `circuit/pa_tank.spice`).
+The cells' gates are resonated by `pa_tank`, a centre-tapped 5.4 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap through 30 ohm of `rppd`. With the cell's 0.44 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance. It is tuned on the drawn core's extraction so that the small-signal gain peaks at the band centre, 2.44 GHz, at typ. The kit has no inductor model, so `pa_tank` is an ideal inductor with its loss as a series resistance and an estimate of a real spiral's self-capacitance (40 fF from each end to VSS and 30 fF across each half, for a 3-turn TopMetal2 octagon about 315 um across; the basis is given beside it in `circuit/pa_tank.spice`).
 
-The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver keeps its 230-unit tail (about 14 mA) and 16 mW at typ. On the drawn core each 600 um common-source device presents about 0.72 pF, 0.29 pF of it to its drain, which is about 0.95 pF with the cascode's Miller effect. The tank's parallel resistance at Q = 8 is then lower than the first tuning assumed, and the gates swing 0.48 V at typ and 0.42 V at slow_hot. The driver is drawn and was not enlarged. The cells' quiescent current was raised instead (see the power cells), because the stage is partly current-limited at slow_hot.
+The interstage is a departure from a purely resistive path between the driver and the cells, and the first circuit is the reason for it. There the driver worked straight into about 4 pF per side of gate capacitance. It needed a 60 mA tail and 74 mW, and still swung only 0.35 V peak per side at slow_hot, where a class-AB gate needs 0.55 to 0.6 V. With the gates resonated, the driver keeps its 230-unit tail (about 14 mA) and 16 mW at typ. On the drawn core each 600 um common-source device presents about 0.72 pF, 0.29 pF of it to its drain, which is about 0.95 pF with the cascode's Miller effect. The tank's parallel resistance at Q = 8 is then lower than the first tuning assumed, and the gates swing 0.47 V at typ and 0.41 V at slow_hot. The driver is drawn and was not enlarged. The cells' quiescent current was raised instead (see the power cells), because the stage is partly current-limited at slow_hot.
 
 ### Combiner
 
 Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.95 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.95 pF series capacitor with a 0.80 pF shunt capacitor at RFOUT sets the load: 65.8 ohm differential at each primary at typ, 62.4 ohm with the wcs capacitors and 69.7 ohm with bcs (`make network`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
 
-Two 50 ohm `rppd` resistors join each drain to its twin in the other cell (P1P to P2P, P1N to P2N). They isolate the cells as the resistor of a Wilkinson combiner does. Balanced cells put no current through them, at the fundamental or any even harmonic, so they cost nothing in the wanted mode, but they damp any difference between the two cells, which the series secondaries do not load. On the drawn core's extraction, without them, the mismatch samples at typ parted: the drains' common mode grew to about 1.2 V at 2.4 GHz in antiphase between the cells, and the cells' differential swings fell, so eight of the ten samples lost 1.4 to 2.8 dB of Psat and two did not settle within the 30 ns run. With them the samples settle within 0.1 dB of the nominal Psat, and the psat bench prints the power they take (`isolation_mw`). The common mode that both cells share is not damped by them.
+Two 50 ohm `rppd` resistors join each drain to its twin in the other cell (P1P to P2P, P1N to P2N). They isolate the cells as the resistor of a Wilkinson combiner does. Balanced cells put no current through them, at the fundamental or any even harmonic, so they cost nothing in the wanted mode, but they damp any difference between the two cells, which the series secondaries do not load. On the drawn core's extraction, without them, the mismatch samples at typ parted: the drains' common mode grew to about 1.2 V at 2.4 GHz in antiphase between the cells, and the cells' differential swings fell, so eight of the ten samples lost 1.4 to 2.8 dB of Psat and two did not settle within the 30 ns run. With them the samples settle within 0.1 dB of the nominal Psat, and the psat bench prints the power they take (`isolation_mw`). The common mode that both cells share is not damped by them, and the next section covers it.
 
 The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3 (the same windings tuned for their optimum of 52 ohm reached 65.8 % without the loss resistor), and loading them lighter than that optimum takes the rest.
+
+### The band and the even mode
+
+Every power, efficiency and harmonic row is also held at 2.400, 2.4417 and 2.4835 GHz, the gain over the whole band, and the small-signal gain peaks inside the band at every corner (2.41 GHz at slow_hot to 2.46 GHz at fast_cold). Across the band Psat moves by at most 0.24 dB at any corner, and the worst figures sit at slow_hot at the upper edge: 16.41 dBm and 24.6 % PAE. The second harmonic at RFOUT is -61 dBc or lower everywhere. The third is not filtered yet: -28.8 dBc (-8.5 dBm) at fast_cold and 2.400 GHz, -29.8 dBc at typ and -34.5 dBc at slow_hot.
+
+In common mode, both drains of a cell moving together, the series secondaries carry no current, so the load does not damp it. Each drain then sees half of its primary with about 3 pF to VSS (the tuning capacitor and the cascode's drain), a resonance near 3.1 GHz, and the gates see half of `pa_tank`. The switching devices pump such a mode at f0 from their 2f0 modulation, and where the pumping beats the damping the two halves of each cell part. On the first drawn core (9 nH tank) this happened at the upper band edge into 50 ohm, and on the retuned core under a 3:1 load at 2.4835 GHz and fast_cold, where the drains' common mode grew to 0.44 V within 30 ns. A 30 ohm `rppd` between each tank's centre tap and VB now damps the gates' common mode. No differential or DC current crosses it, so it moves neither gain nor bias, and the two take at most 0.05 mW at Psat (`centre_tap_mw`, fast_cold), and the drains keep their small, reactive common-mode impedance at 2f0 (0.64 - j15.3 ohm at slow_hot), which shapes the drain waveform. `doc/failures/even_mode.rst` has the record.
+
+Because a slowly growing even mode can sit under any amplitude limit for tens of ns, the `even_mode` bench kicks the drains' common mode under drive and measures what is left of it 10 ns later: at most 0.0036 of the kick at both band edges and every corner, where the circuits of the first drawn core read 0.69 at 2.4835 GHz. The `ruggedness` bench loads RFOUT with a 3:1 mismatch (reflection 0.5) at eight phases and the three band frequencies at fast_cold with both supplies at their maximum. The lv device then peaks at 1.104 V, the hv device at 3.047 V, the output lies between 16.5 and 21.5 dBm, and no line other than a harmonic rises above -74.6 dBc. The load is built in the bench from ideal R, L and C.
+
+The two halves of each centre-tapped winding are modelled as uncoupled. `pa_xfmr` and `pa_tank` take their coupling as a parameter `kc`, written so that it changes only the common mode, and a run with `kc = 0.5` (a spiral's halves couple about that much) in a scratch copy held every row: 16.10 dBm and 23.6 % at slow_hot, H2 at most -70.9 dBc and the hv peak at most 2.64 V over the corners and the band.
 
 ### Bias
 
@@ -148,25 +166,27 @@ The same command runs the whole-circuit psat deck at the corner and prints `psat
 
 | Figure (model) | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| Gain at -15 dBm drive | 21.41 dB | 19.54 dB | 22.74 dB | 19.82 dB |
-| Input power at 1 dB compression | -4.63 dBm | -6.46 dBm | -4.50 dBm | -3.03 dBm |
-| Output power at 1 dB compression | 15.79 dBm | 12.08 dBm | 17.24 dBm | 15.78 dBm |
-| Psat, model / transistors | 18.89 / 18.99 dBm | 16.37 / 16.46 dBm | 20.29 / 20.37 dBm | 17.55 / 17.67 dBm |
-| AM-PM at 5 dBm against -15 dBm | 2.5 deg | 13.5 deg | -15.9 deg | 21.5 deg |
+| Gain at -15 dBm drive | 21.42 dB | 19.55 dB | 22.75 dB | 19.83 dB |
+| Input power at 1 dB compression | -4.64 dBm | -6.43 dBm | -4.59 dBm | -3.11 dBm |
+| Output power at 1 dB compression | 15.78 dBm | 12.11 dBm | 17.16 dBm | 15.72 dBm |
+| Psat, model / transistors | 18.86 / 18.96 dBm | 16.36 / 16.46 dBm | 20.22 / 20.31 dBm | 17.53 / 17.65 dBm |
+| AM-PM at 5 dBm against -15 dBm | 1.3 deg | 13.0 deg | -17.6 deg | 20.6 deg |
 | Network efficiency at 5 dBm drive | 64.2 % | 64.7 % | 63.6 % | 64.7 % |
 | Output noise, small signal | -145.2 dBm/Hz | -145.5 dBm/Hz | -145.1 dBm/Hz | -148.5 dBm/Hz |
 
-At typ the model's Psat is 19.19, 18.89 and 18.23 dBm at -40, 27 and 125 C, a spread of 0.96 dB, and 17.87, 18.89 and 19.66 dBm at VDD_PA of 1.35, 1.5 and 1.65 V. The datasheet plots these curves. All of these come from the release run of the results above.
+At typ the model's Psat is 19.15, 18.86 and 18.21 dBm at -40, 27 and 125 C, a spread of 0.93 dB, and 17.86, 18.86 and 19.60 dBm at VDD_PA of 1.35, 1.5 and 1.65 V. The datasheet plots these curves. All of these come from the run of the results above.
 
 ### Planted faults
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | gain_p1db at every corner: the two cells cancel at the load, and the model's gain falls to -189 to -314 dB |
+| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | not caught by gain_p1db, and listed in `signoff/pending`: the model's gain falls to about -320 dB at slow_hot, fast_cold and slow_cold, but at typ its sweep shows no 1 dB fall and the model gives no value |
+| swapped_secondary_gain | the same patch | gain at every corner, -259 to -220 dB |
+| cout_decade | the series output capacitor drawn at a tenth of its area, 11.4 um square for 36 um (`tests/faults/cout_decade.patch`) | gain_p1db at every corner, 6.1 to 9.0 dB: about 0.2 pF in series with the load |
 | startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP (`tests/faults/startup_open.patch`) | bias_settle at every corner, 98.3 to 100.2 %: the core stays in its zero-current state |
 | drain_via | the via stack of one drain strap of `pa_cell` left out (`tests/faults/drain_via.patch`) | LVS of pa_cell in `signoff/pa_core.toml` |
 
-The gain under swapped_secondary is that of a perfectly symmetric simulation, in which the two secondaries cancel to rounding error.
+Under swapped_secondary the two cells are exactly alike in the simulation, so their outputs cancel to rounding error, and what the model reads is that error. Earlier sign-offs caught it on gain_p1db because the error happened to fall by 1 dB somewhere in each corner's sweep. Since the band work it does not at typ, so the entry stays as a listed miss, the same patch is caught on the small-signal gain, where any rounding residue lies far under 15 dB, and `cout_decade` is the circuit fault that moves a figure of the model.
 
 ## Using it
 
@@ -181,7 +201,7 @@ make test
 
 Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. Run one layout at a time on a machine: the kit's PCell library writes its via-stack code to a fixed file in `/tmp` (`via_stack_code_pre.py`), and two layouts started together have failed on it.
 
-Other targets: `make gmid` writes the gm/ID, triode and charge tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model` and `make junctions` run the other benches at typ, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
+Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
 
 ## Ports
 
@@ -200,9 +220,9 @@ Other targets: `make gmid` writes the gm/ID, triode and charge tables under `bui
 |---|---|
 | `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
 | `layout/` | The layout script, its pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
-| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`), the symmetry and model command benches, and the scripts that turn their tables into figures |
+| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`, `even_mode`, `ruggedness`), the symmetry and model command benches, and the scripts that turn their tables into figures |
 | `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`) and the network as a linear multi-port (`network.py`) |
-| `measure/` | Measurement code: ngspice batch runs and tables, fundamental power, PAE, values at a waveform's peaks, the parting of the halves and cells, power in a resistor, mixed-mode S-parameters, mu, settling, network efficiency and impedance, half differences, and the comparison of two netlists' runs |
+| `measure/` | Measurement code: ngspice batch runs and tables, fundamental and harmonic power, PAE, values at a waveform's peaks, device peaks of the stacks, the parting of the halves and cells, power in a resistor, the decay of a common-mode kick, the largest line that is not a harmonic, mixed-mode S-parameters, mu, settling, network efficiency, differential and common-mode impedance, half differences, and the comparison of two netlists' runs |
 | `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
 | `signoff/` | The locked limits, the project's two configurations and the pending list |
 | `tests/` | pytest tests of `measure/`, `model/`, the finger merge and the equivalence comparison, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -210,18 +230,20 @@ Other targets: `make gmid` writes the gm/ID, triode and charge tables under `bui
 
 ## Benches
 
-Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 ohm differential source and loads RFOUT with 50 ohm, with the supplies taken from the corner.
+Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 ohm differential source and loads RFOUT with 50 ohm (`ruggedness` with a 3:1 load), with the supplies taken from the corner. The transient benches run at 2.4 GHz unless a row sets the parameter `f0`, and their scripts read it back from signoff's environment (`SIGNOFF_F0`) and fail the run if the drive does not read 5 dBm at that frequency.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db`, `parting_pct` (drains' common mode against the differential swing in each cell, and the difference between the cells), `isolation_mw` (power in the isolation resistors between the cells) |
-| sparam | `.sp` at the operating point, 0.1 to 10 GHz, three 50 ohm ports converted to a differential input and a single-ended output | `gain_db` at 2.4 GHz, `mu_min` (the lesser of mu and mu') and `mu_min_ghz` |
+| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db`, `parting_pct` (drains' common mode against the differential swing in each cell, and the difference between the cells), `isolation_mw` (power in the isolation resistors between the cells), `centre_tap_mw` (power in the two tanks' centre-tap resistors), `h2_dbm`, `h2_dbc`, `h3_dbm` and `h3_dbc` (harmonics at RFOUT) |
+| sparam | `.sp` at the operating point, 0.1 to 10 GHz, and 2.3 to 2.6 GHz in 2.5 MHz steps, three 50 ohm ports converted to a differential input and a single-ended output | `gain_db` at 2.4 GHz and `gain_high_db` at 2.4835 GHz, `gain_band_min_db` (least over the band), `gain_peak_ghz`, all from the fine sweep, `mu_min` (the lesser of mu and mu') and `mu_min_ghz` from the wide one |
 | bias | operating point with EN high, then EN rising at 1 us with a 1 ns edge through 1 kohm | `settle_error_pct` (worst of VB, VBN and VBIN at 2 us after EN and at the end, against the operating point), `vb_v`, `vbn_v`, `vbin_v` |
-| network | AC of `pa_xfmr` alone, the four drains driven in phase | `eff_pct` (primaries to the load), `eff_limit_pct`, the impedance at each primary and its parallel resistance and tuning capacitance |
+| network | AC of `pa_xfmr` alone, the four drains driven differentially, then in common mode, and the gates of both `pa_tank` in common mode with `pa_bias` on VB | `eff_pct` (primaries to the load), `eff_limit_pct`, the impedance at each primary and its parallel resistance and tuning capacitance; the drains' common-mode impedance at 2.4417 GHz and twice that (`zcm_*`) and its resonance (`fcm_ghz_*`), with the cascode's drain capacitance at 1.5 and 3 V from `make gmid` added; the gates' common-mode impedance (`zgcm_*`) with the lv gate capacitance at VB and the coupling capacitor into the driver's load, and its largest value over 1 to 6 GHz |
+| even_mode | transient at 5 dBm, a 20 mA, 0.2 ns current kick into all four drains at 12 ns, to 23.5 ns | `cm_decay` (the drains' common-mode fundamental 10 ns after the kick against just after it, the steady value taken away as a phasor), `cm_seed_mv`, `cm_gate_decay`, `cm_steady_pct` (common mode against the differential swing before the kick) |
+| ruggedness | transient at 5 dBm into R, L and C of reflection 0.5 at the angle `phase`, 32 ns | `pout_dbm` (into the load's resistor), `vds_lv_max_v`, `vds_hv_max_v`, `parting_pct`, `spur_dbc` and `spur_ghz` (largest line over the last 24 periods that is not a harmonic) |
 | symmetry | command on the extraction of `pa_cell` and `pa_driver` | `asymmetry_pct`: the largest difference between the halves in drain current under a differential drive and in the capacitance of the drain and gate (input) nets |
 | equivalence | operating point and `.sp` from 1 to 4 GHz, run by `make extract` on Magic's netlist and on the merged one | `idd_ma`, `idd_pa_ma`; `bench/equivalence.py` compares the two runs' supply currents and mixed-mode S-parameters |
 | noise | `.noise` at the operating point | `out_noise_nv_rthz` and `out_noise_dbm_hz` at RFOUT, an estimate only |
 | junctions | operating point, on the schematic | source and drain areas that the kit computes for the main devices |
 | model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply. It writes its curves as `model_*.csv` in its run folder |
 
-The psat script fails the run if the output power still moves by more than 0.1 dB between the last two windows of 12 periods. The bias script fails it if the operating point is not the running state (any bias output below 0.25 V).
+The psat script fails the run if the output power still moves by more than 0.1 dB between the last two windows of 12 periods. The ruggedness script fails it if the load it reads back from the waveforms differs from the reflection that the phase asks for by more than 0.01. The bias script fails it if the operating point is not the running state (any bias output below 0.25 V).
