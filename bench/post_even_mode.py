@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from measure.even_mode import common_mode_pct, disturbance_decay  # noqa: E402
-from measure.power import available_power_w, tone_amplitude  # noqa: E402
+from measure.power import checked_drive_dbm  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 
 # timing of bench/even_mode.sp: kick from 12 ns to 12.2 ns
@@ -28,11 +28,8 @@ def main(folder, f0):
     table = read_wrdata(os.path.join(folder, "even_mode_tran.txt"), names)
     t = table["time"]
 
-    # The drive's own frequency is checked through its available power.
-    emf = tone_amplitude(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS, start=KICK - PERIODS / f0)
-    pav_dbm = 10 * __import__("math").log10(available_power_w(abs(emf), R_SOURCE) / 1e-3)
-    if abs(pav_dbm - PAV_DBM) > 0.05:
-        raise ValueError(f"drive reads {pav_dbm:.3f} dBm at {f0:.6g} Hz, not {PAV_DBM} dBm")
+    checked_drive_dbm(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS, R_SOURCE, PAV_DBM,
+                      start=KICK - PERIODS / f0)
 
     decay = seed = gate_decay = steady = 0.0
     for cell in CELLS:

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.power import (available_power_w, dc_power_w, fundamental_amplitude,  # noqa: E402
+from measure.power import (checked_drive_dbm, dc_power_w, fundamental_amplitude,  # noqa: E402
                            fundamental_power_dbm, mean_over_window, pae_pct, parting_pct,
                            resistor_power_w, stack_peaks, tone_power_dbm, value_at_peaks)
 from measure.spicedata import read_wrdata  # noqa: E402
@@ -49,12 +49,8 @@ def main(folder, f0):
     if not abs(drift_db) <= DRIFT_LIMIT_DB:
         sys.exit(f"post_psat: output still moving by {drift_db:.3f} dB between the last two windows")
 
-    emf = fundamental_amplitude(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS)
-    p_in = available_power_w(abs(emf), R_SOURCE)
-    pin_dbm = 10 * math.log10(p_in / 1e-3)
-    # a drive at another frequency than f0 reads low here
-    if abs(pin_dbm - PAV_DBM) > 0.05:
-        raise ValueError(f"drive reads {pin_dbm:.3f} dBm at {f0:.6g} Hz, not {PAV_DBM} dBm")
+    pin_dbm = checked_drive_dbm(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS, R_SOURCE, PAV_DBM)
+    p_in = 1e-3 * 10 ** (pin_dbm / 10)
     supplies = {"vdd": (table["v(vdd)"], table["i(vvdd)"]),
                 "vdd_pa": (table["v(vdd_pa)"], table["i(vvdd_pa)"])}
     p_dc = dc_power_w(t, supplies, f0, PERIODS)

@@ -7,7 +7,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.power import available_power_w, parting_pct, stack_peaks, tone_amplitude  # noqa: E402
+from measure.power import checked_drive_dbm, parting_pct, stack_peaks, tone_amplitude  # noqa: E402
 from measure.spectrum import largest_nonharmonic_dbc  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 
@@ -39,10 +39,7 @@ def main(folder, f0, phase_deg):
     table = read_wrdata(os.path.join(folder, "ruggedness_tran.txt"), names)
     t = table["time"]
 
-    emf = tone_amplitude(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS)
-    pin_dbm = 10 * math.log10(available_power_w(abs(emf), R_SOURCE) / 1e-3)
-    if abs(pin_dbm - PAV_DBM) > 0.05:
-        raise ValueError(f"drive reads {pin_dbm:.3f} dBm at {f0:.6g} Hz, not {PAV_DBM} dBm")
+    checked_drive_dbm(t, table["v(sp)"] - table["v(sn)"], f0, PERIODS, R_SOURCE, PAV_DBM)
 
     # the load the run saw, against the one that the phase asks for
     resistance = load_resistance(phase_deg)

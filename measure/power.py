@@ -210,6 +210,21 @@ def pae_pct(p_out_w, p_in_w, p_dc_w):
     return 100.0 * (p_out_w - p_in_w) / p_dc_w
 
 
+def checked_drive_dbm(t, emf, f0, periods, r_source, expected_dbm, start=None):
+    """Available power of the source EMF's f0 tone in dBm, which must read expected_dbm.
+
+    A drive at another frequency than f0 reads low, so this also checks that a bench ran at
+    the frequency its script assumes.
+    """
+    amplitude = abs(tone_amplitude(t, emf, f0, periods, start=start))
+    if amplitude == 0:
+        raise ValueError(f"no drive at {f0:.6g} Hz")
+    level = 10.0 * math.log10(available_power_w(amplitude, r_source) / 1e-3)
+    if abs(level - expected_dbm) > 0.05:
+        raise ValueError(f"drive reads {level:.3f} dBm at {f0:.6g} Hz, not {expected_dbm} dBm")
+    return level
+
+
 def available_power_w(v_emf_peak, r_source):
     """Available power of a sinusoid of peak EMF v behind r_source, v^2 / (8 R)."""
     if not r_source > 0:

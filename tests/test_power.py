@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.power import (available_power_w, dc_power_w, density_at, fundamental_amplitude,
+from measure.power import (available_power_w, checked_drive_dbm, dc_power_w, density_at, fundamental_amplitude,
                            fundamental_power_dbm, mean_over_window, noise_dbm_per_hz, pae_pct,
                            parting_pct, resistor_power_w, stack_peaks, tone_amplitude,
                            tone_power_dbm, value_at_peaks)
@@ -276,3 +276,18 @@ def test_stack_peaks(swap):
     assert upper == pytest.approx(1.8, abs=1e-3)
     with pytest.raises(ValueError, match="no stacks"):
         stack_peaks(t, [], F0, 10)
+
+
+def test_checked_drive():
+    t = uneven_time()
+    # 1 V peak EMF behind 100 ohm is 1.25 mW available, 0.97 dBm
+    emf = np.sin(OMEGA * t)
+    assert checked_drive_dbm(t, emf, F0, 10, 100.0, 0.97) == pytest.approx(0.9691, abs=1e-3)
+
+    # the same drive read at the wrong frequency, or no drive, fails
+    with pytest.raises(ValueError, match="drive reads"):
+        checked_drive_dbm(t, emf, F0 * 1.035, 10, 100.0, 0.97)
+    with pytest.raises(ValueError, match="drive reads"):
+        checked_drive_dbm(t, 2 * emf, F0, 10, 100.0, 0.97)
+    with pytest.raises(ValueError, match="no drive"):
+        checked_drive_dbm(t, np.zeros_like(t), F0, 10, 100.0, 0.97)
