@@ -359,7 +359,9 @@ unless a row says otherwise.
      - Each new run uses the shortest window that its figure allows: the even-mode runs stop
        10.8 ns after the kick (23.5 ns), the band runs are the psat deck, and the ruggedness
        runs take 32 ns for a 24-period spectrum.
-     - The clean-clone CI time in the README.
+     - The clean-clone CI time in the README: 6 minutes 33 seconds on 8 cores for the whole of
+       ``.ci/run`` at commit 1000861, with the band, even-mode and ruggedness rows and four
+       fault entries.
    * - 6
      - Capacitors alone cannot step 50 ohm up for the ring's four secondaries.
      - minor
