@@ -40,7 +40,7 @@ The project adds rows of its own, all met:
 
 Every row of the specification and of the project is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. The stretch row pae_stretch (33.69 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit d8b89ab, which ended SIGNOFF OPEN: every row passed, and of the four planted-fault entries three were caught and one, `swapped_secondary` on the model's gain_p1db, is listed in `signoff/pending` (see the planted faults below). The drawn cells did not change in that commit, and `signoff/pa_core.toml` signed off in the clean-clone CI run below. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
-`.ci/run` on a clean clone of commit 1000861 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 6 minutes 33 seconds on 8 cores: 143 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the one listed fault entry, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The band, even-mode and ruggedness rows add 44 transient runs to CI, and the whole run is shorter than the 16.5 minutes recorded for the earlier sign-off on this machine's previous session.
+`.ci/run` on a clean clone of commit 1000861 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 6 minutes 33 seconds on 8 cores: 143 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the one listed fault entry, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The band, even-mode and ruggedness rows add 44 transient runs to CI. The earlier clean-clone run, of commit 173664b, took 16 minutes 32 seconds; why this one is shorter was not looked into.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
