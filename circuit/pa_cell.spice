@@ -5,11 +5,12 @@
 XCcp INP GP cap_cmim w=17u l=17u
 XCcn INN GN cap_cmim w=17u l=17u
 
-* common-source devices, 120 x 5 um
+* common-source devices, 120 single fingers of 5 um, as Magic extracts the 15 drawn 8-finger PCells
+* The kit's lv model divides its outer fringe capacitance by ng, so fingers are counted by m.
 * Ron*W 951 ohm um at VGS 1.1 V, VDS 0.05 V, slow_hot: 1.6 ohm, a third of the stack.
 * Wider costs gate capacitance, which the interstage and driver pay for at 2.4 GHz.
-XMcsp sp GP VSS VSS sg13_lv_nmos w=600u l=0.13u ng=120
-XMcsn sn GN VSS VSS sg13_lv_nmos w=600u l=0.13u ng=120
+XMcsp sp GP VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=120
+XMcsn sn GN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 m=120
 
 * common-gate devices, 30 units of 10 x 10 um per side
 * Ron*W 11110 ohm um at VGS 1.2 V, VDS 0.25 V, slow_hot: 3.7 ohm at the current peak.
