@@ -119,6 +119,7 @@ def main(folder, f0):
     for order, level in harmonics.items():
         print(f"h{order}_dbm = {level:.3f}")
         print(f"h{order}_dbc = {level - pout_dbm:.3f}")
+    print(f"harmonics_dbm = {max(harmonics.values()):.3f}")
 
 
 if __name__ == "__main__":

@@ -34,14 +34,14 @@ K2a L2a L2s {kh}
 K2b L2b L2s {kh}
 K2c L2a L2b {kc}
 
-* primary tuning, 1.95 pF per drain
+* primary tuning, 1.49 pF per drain
 * The capacitors go from each drain to VSS rather than across the primary, so they also set the
 * common-mode (second harmonic) impedance at the drains. The cell's own drain adds about 2 pF,
 * and together they make the primary real at 2.4 GHz.
-XCp1a P1P VSS cap_cmim w=36u l=36u
-XCp1b P1N VSS cap_cmim w=36u l=36u
-XCp2a P2P VSS cap_cmim w=36u l=36u
-XCp2b P2N VSS cap_cmim w=36u l=36u
+XCp1a P1P VSS cap_cmim w=31.5u l=31.5u
+XCp1b P1N VSS cap_cmim w=31.5u l=31.5u
+XCp2a P2P VSS cap_cmim w=31.5u l=31.5u
+XCp2b P2N VSS cap_cmim w=31.5u l=31.5u
 
 * isolation between the two cells, 50 ohm from each drain to its twin in the other cell
 * Balanced cells put no current through them, at the fundamental or any even harmonic. They
@@ -51,13 +51,25 @@ XCp2b P2N VSS cap_cmim w=36u l=36u
 XRisop P1P P2P VSS rppd w=10u l=1.65u
 XRison P1N P2N VSS rppd w=10u l=1.65u
 
-* series output capacitor, 1.95 pF
-XCout sec OUT cap_cmim w=36u l=36u
+* series output capacitor, 1.86 pF
+XCout sec OUT cap_cmim w=35.13u l=35.13u
 
-* shunt output capacitor, 0.80 pF
-* With Cout it turns the 50 ohm load into about 38 ohm in series for the two secondaries,
-* which sets 64 ohm at each primary. The L-section has a Q of about 0.6.
-XCsh OUT VSS cap_cmim w=23u l=23u
+* third-harmonic trap at RFOUT, 1.07 pF and 0.443 nH to VSS, series-resonant at 3 x 2.4417 GHz
+* At f0 it looks like 1.2 pF (9/8 of its capacitor), the shunt arm of the output L-section:
+* with Cout it turns the 50 ohm load into about 38 ohm in series for the two secondaries, about
+* 64 ohm at each primary. Against the 0.80 pF capacitor it replaced, the larger capacitor lowers
+* the trap's reactance where the MIM corners detune it (5 % either way), which at bcs and 2.400 GHz
+* is worth about 2 dB, and the primary and series capacitors were retuned to keep each primary's
+* load at slow_hot and 2.4835 GHz, the tightest point for Psat.
+* The inductor is one octagonal turn of TopMetal2, 20 um wide and about 230 um across, outside the
+* drawn core like the windings. Its Q of 16 at 7.33 GHz: 692 um of track is 35 squares at
+* 11 mohm, 0.38 ohm at DC; the 1.07 um skin depth in the 3 um film makes that 0.71 ohm, current
+* crowding at the edges 0.85 ohm (Q 24), and we take 1.27 ohm for the substrate and the MIM's
+* own loss, which were not computed.
+.param ct3=1.0656p lt3={1/(pwr(6.2831853*3*2.4417g,2)*ct3)} qt3=16
+XCt3 OUT t3 cap_cmim w=26.6u l=26.6u
+Lt3 t3 t3r {lt3}
+Rt3 t3r VSS {6.2831853*3*2.4417g*lt3/qt3}
 
 * low-frequency loss at the port, 4 kohm, so |S22| and hence mu stay defined at 0.1 GHz
 * It takes 1.2 % of the output power.
