@@ -2,6 +2,8 @@
 .include circuit/jabex_pa.spice
 
 .param en_init=1
+* Bottom of the VDD_PA control range. bench/model.py and doc/datasheet.py read it from here.
+.param vdd_pa_ref=1.5 vdd_pa_low=1.05
 .options method=gear reltol=1e-4
 
 Vdd VDD 0 {vdd}
@@ -35,6 +37,17 @@ alterparam en_init=0
 reset
 tran 2n 6u
 wrdata bias_tran.txt v(xdut.vb) v(xdut.vbn) v(xdut.vbin)
+
+* VB at the reference and the lowest control supply
+alterparam en_init=1
+alterparam vdd_pa={vdd_pa_ref}
+reset
+op
+wrdata bias_pc_ref.txt v(VDD_PA) v(xdut.vb)
+alterparam vdd_pa={vdd_pa_low}
+reset
+op
+wrdata bias_pc_low.txt v(VDD_PA) v(xdut.vb)
 .endc
 
 .end

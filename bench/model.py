@@ -19,6 +19,7 @@ from measure.ngspice import run_deck  # noqa: E402
 from measure.power import (available_power_w, dc_power_w, density_at,  # noqa: E402
                            fundamental_amplitude, noise_dbm_per_hz)
 from measure.spicedata import read_wrdata  # noqa: E402
+from measure.supply import deck_param  # noqa: E402
 from model.amplifier import Sweep, spread_db  # noqa: E402
 from model.network import Network  # noqa: E402
 
@@ -44,6 +45,13 @@ SPREAD_TEMPS = (-40.0, 27.0, 125.0)
 SPREAD_VDD_PA = 1.5
 SUPPLIES = (1.35, 1.5, 1.65)
 SUPPLY_TEMP = 27.0
+
+# Power control: the drain supply swept from the bottom of its control range, at typ and
+# slow_hot at their own temperatures, and the psat deck at the two lowest points at typ
+CONTROL_FLOOR = deck_param(ROOT / "bench" / "bias.sp", "vdd_pa_low")
+CONTROL_SUPPLIES = (CONTROL_FLOOR, 1.2) + SUPPLIES
+CONTROL_CORNERS = ("typ", "slow_hot")
+CONTROL_CHECKS = (CONTROL_FLOOR, 1.2)
 
 WORKERS = 3
 TIMEOUT = 1800
@@ -217,13 +225,26 @@ def psat_circuit(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(ROOT / "bench" / "post_psat.py")], env=env,
                             capture_output=True, text=True, timeout=TIMEOUT)
+    (Path(folder) / "post.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise RuntimeError(f"post_psat failed: {result.stderr.strip()}")
     figures = read_figures(result.stdout, "post_psat")
-    for name in ("pout_dbm", "pin_avail_dbm"):
+    for name in ("pout_dbm", "pin_avail_dbm", "pae_pct"):
         if name not in figures:
             raise ValueError(f"post_psat printed no {name}")
     return figures
+
+
+def circuit_or_none(folder):
+    try:
+        return psat_circuit(folder)
+    except (RuntimeError, ValueError) as error:
+        print(f"model: no Psat from the psat deck in {Path(folder).name}: {error}", file=sys.stderr)
+        return None
+
+
+def supply_label(vdd_pa):
+    return f"{vdd_pa:g}".replace(".", "p")
 
 
 def write_table(path, condition, corner, sweep, noise_dbm_hz):
@@ -258,6 +279,11 @@ def main():
         for vdd_pa in SUPPLIES:
             condition = Condition(SUPPLY_TEMP, vdd_pa)
             conditions.setdefault(condition.name, condition)
+    if corner in CONTROL_CORNERS:
+        for vdd_pa in CONTROL_SUPPLIES:
+            condition = Condition(own.temp, vdd_pa)
+            conditions.setdefault(condition.name, condition)
+    checks = [Condition(own.temp, vdd_pa) for vdd_pa in CONTROL_CHECKS] if corner == "typ" else []
 
     # decks
     header_text = header.read_text()
@@ -274,6 +300,9 @@ def main():
                      network_deck(f".include {condition_header}\n.include {netlist}", condition.vdd_pa)))
         jobs.append((base / "noise", "noise", bench_deck("noise.sp", includes)))
     jobs.append((folder / "psat", "psat", bench_deck("psat.sp", circuit_includes(header, netlist))))
+    for condition in checks:
+        includes = circuit_includes(folder / condition.name / "header.spice", netlist)
+        jobs.append((folder / f"psat_{condition.name}", "psat", bench_deck("psat.sp", includes)))
 
     # The long transients first, so that the pool ends together
     jobs.sort(key=lambda job: job[1] not in ("block", "psat"))
@@ -282,14 +311,14 @@ def main():
             future.result()
 
     # model at each condition
-    psat_model = {}
+    psat_model, pae_condition = {}, {}
     for name, condition in conditions.items():
         base = folder / name
         network = read_network(base / "network")
         sweep = Sweep(*read_block(base / "block" / "block.txt", ends, vdd, condition.vdd_pa), network)
         noise = read_noise(base / "noise" / "noise.txt")
         write_table(folder / f"model_{name}.csv", condition, corner, sweep, noise)
-        psat_model[name] = sweep.at(PSAT_DRIVE_DBM)[0]
+        psat_model[name], pae_condition[name] = sweep.at(PSAT_DRIVE_DBM)
         if name == own.name:
             own_sweep, own_noise = sweep, noise
 
@@ -314,18 +343,37 @@ def main():
         for vdd_pa in SUPPLIES:
             name = f"psat_model_vdd_pa_{vdd_pa:g}_dbm".replace(".", "p")
             print(f"{name} = {psat_model[Condition(SUPPLY_TEMP, vdd_pa).name]:.4f}")
+    if corner in CONTROL_CORNERS:
+        for vdd_pa in CONTROL_SUPPLIES:
+            name = Condition(own.temp, vdd_pa).name
+            label = supply_label(vdd_pa)
+            if corner != "typ" or vdd_pa not in SUPPLIES:
+                print(f"psat_model_vdd_pa_{label}_dbm = {psat_model[name]:.4f}")
+            print(f"pae_model_vdd_pa_{label}_pct = {pae_condition[name]:.4f}")
 
     # Agreement with the psat deck. When its own checks refuse the record, no figure is
     # printed, so the agreement row has no value and fails, while the model's figures stand.
-    try:
-        circuit = psat_circuit(folder / "psat")
-    except (RuntimeError, ValueError) as error:
-        print(f"model: no Psat from the psat deck: {error}", file=sys.stderr)
-        return
-    offset = pout_model - circuit["pout_dbm"]
-    print(f"psat_circuit_dbm = {circuit['pout_dbm']:.4f}")
-    print(f"psat_offset_db = {offset:.4f}")
-    print(f"psat_error_db = {abs(offset):.4f}")
+    circuit = circuit_or_none(folder / "psat")
+    if circuit:
+        offset = pout_model - circuit["pout_dbm"]
+        print(f"psat_circuit_dbm = {circuit['pout_dbm']:.4f}")
+        print(f"psat_offset_db = {offset:.4f}")
+        print(f"psat_error_db = {abs(offset):.4f}")
+
+    # power-control points, with pc_error_db only when both ran
+    offsets = []
+    for condition in checks:
+        circuit = circuit_or_none(folder / f"psat_{condition.name}")
+        if not circuit:
+            continue
+        label = supply_label(condition.vdd_pa)
+        offset = psat_model[condition.name] - circuit["pout_dbm"]
+        offsets.append(offset)
+        print(f"psat_circuit_vdd_pa_{label}_dbm = {circuit['pout_dbm']:.4f}")
+        print(f"pae_circuit_vdd_pa_{label}_pct = {circuit['pae_pct']:.4f}")
+        print(f"pc_offset_vdd_pa_{label}_db = {offset:.4f}")
+    if checks and len(offsets) == len(checks):
+        print(f"pc_error_db = {max(abs(offset) for offset in offsets):.4f}")
 
 
 if __name__ == "__main__":

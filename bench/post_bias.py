@@ -1,34 +1,61 @@
 #!/usr/bin/env python3
-"""Bias settling error 2 us after EN, against the running operating point."""
+"""Bias settling error 2 us after EN, and VB at the bottom of the drain-supply control range."""
 
 import os
 import sys
 
-sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
 from measure.settle import settle_error_pct  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
+from measure.supply import deck_param, shift_pct  # noqa: E402
 
 EN_RISE = 1e-6          # the EN edge in bench/bias.sp
 SETTLE = 2e-6
 # Every bias output sits near a gate-source voltage (0.5 to 1 V) when the core runs.
 RUNNING_FLOOR = 0.25
 NETS = {"vb": "v(xdut.vb)", "vbn": "v(xdut.vbn)", "vbin": "v(xdut.vbin)"}
+DECK = os.path.join(ROOT, "bench", "bias.sp")
+SUPPLY_TOLERANCE = 1e-3
+
+
+def single(table, vector, name):
+    if table[vector].size != 1:
+        raise ValueError(f"{name} holds {table[vector].size} rows, one expected")
+    return float(table[vector][0])
+
+
+def vb_at_supply(folder, name, supply):
+    """VB of one operating point, after checking that it ran at the intended VDD_PA."""
+    table = read_wrdata(os.path.join(folder, name), ["v(vdd_pa)", "v(xdut.vb)"])
+    actual = single(table, "v(vdd_pa)", name)
+    if abs(actual - supply) > SUPPLY_TOLERANCE:
+        raise ValueError(f"{name} is at VDD_PA {actual:.4f} V, not {supply:g} V")
+    return single(table, "v(xdut.vb)", name)
 
 
 def main(folder):
     running = read_wrdata(os.path.join(folder, "bias_op.txt"), list(NETS.values()))
     record = read_wrdata(os.path.join(folder, "bias_tran.txt"), ["time"] + list(NETS.values()))
-    final = {}
-    for name, vector in NETS.items():
-        if running[vector].size != 1:
-            raise ValueError(f"bias_op.txt holds {running[vector].size} rows, one expected")
-        final[name] = float(running[vector][0])
+    final = {name: single(running, vector, "bias_op.txt") for name, vector in NETS.items()}
     outputs = {name: record[vector] for name, vector in NETS.items()}
 
     for name, value in final.items():
         print(f"{name}_v = {value:.4f}")
     error, _ = settle_error_pct(record["time"], outputs, final, EN_RISE + SETTLE, RUNNING_FLOOR)
     print(f"settle_error_pct = {error:.5f}")
+
+    # power control
+    reference = deck_param(DECK, "vdd_pa_ref")
+    low = deck_param(DECK, "vdd_pa_low")
+    vb_reference = vb_at_supply(folder, "bias_pc_ref.txt", reference)
+    vb_low = vb_at_supply(folder, "bias_pc_low.txt", low)
+    shift = shift_pct(vb_reference, vb_low, RUNNING_FLOOR)
+    print(f"vdd_pa_low_v = {low:.4f}")
+    print(f"vb_pc_ref_v = {vb_reference:.4f}")
+    print(f"vb_pc_low_v = {vb_low:.4f}")
+    print(f"vb_pc_shift_pct = {shift:.4f}")
+    print(f"vb_pc_dev_pct = {abs(shift):.4f}")
 
 
 if __name__ == "__main__":

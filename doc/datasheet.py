@@ -21,7 +21,9 @@ from matplotlib.lines import Line2D  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from measure.sparam import mu, mu_prime, read_two_port  # noqa: E402
+from measure.supply import deck_param  # noqa: E402
 from model.amplifier import Curve  # noqa: E402
+from model.control import drive_for_power, supply_for_power  # noqa: E402
 
 CORNERS = ("typ", "slow_hot", "fast_cold", "slow_cold")
 COLORS = {"typ": "black", "slow_hot": "tab:red", "fast_cold": "tab:blue", "slow_cold": "tab:purple"}
@@ -35,6 +37,12 @@ EDGES = (BAND_POINTS[0], BAND_POINTS[-1])
 BAND_SWEEP = (2.3e9, 2.6e9)
 PHASES = (0, 45, 90, 135, 180, 225, 270, 315)
 RUGGED_CORNER = "fast_cold"
+
+# Drain supply: the specified range, and power control below it
+SUPPLY_RANGE = (1.35, 1.65)
+CONTROL_CORNERS = ("typ", "slow_hot")
+CONTROL_LEVELS_DBM = (0.0, 5.0, 10.0, 15.0)
+CONTROL_CHECK_VDD_PA = 1.2
 
 # Rows in the order of the table, with their source and the symbol of the datasheet
 ROWS = [
@@ -57,10 +65,15 @@ ROWS = [
     ("pae_band", "PAE at Psat, 2.400, 2.4417 and 2.4835 GHz", "PAE", "extraction"),
     ("gain_band", "Least small-signal gain, 2.400 to 2.4835 GHz", "S21", "extraction"),
     ("h2_band", "Second harmonic at Psat, 2.400, 2.4417 and 2.4835 GHz", "H2", "extraction"),
+    ("harmonics", "Larger of H2 and H3 at RFOUT at Psat, 2.400 and 2.4835 GHz", "H2, H3", "extraction"),
     ("even_mode", "Common-mode decay 10 ns after a kick, 2.400 and 2.4835 GHz", "", "extraction"),
     ("ruggedness_lv", "Peak drain-source voltage, sg13_lv_nmos, 3:1 load, fast_cold", "", "extraction"),
     ("ruggedness_hv", "Peak drain-source voltage, sg13_hv_nmos, 3:1 load, fast_cold", "", "extraction"),
     ("ruggedness_spur", "Largest line that is not a harmonic, 3:1 load, fast_cold", "", "extraction"),
+    ("pc_bias", "Change of VB from VDD_PA 1.5 V to the lowest control supply", "dVB", "extraction"),
+    ("pc_pae", "PAE at VDD_PA 1.2 V, 5 dBm available drive, typ", "PAE", "extraction"),
+    ("pc_agreement", "Model Psat against the transistors, lowest control supply and 1.2 V, typ", "dPsat",
+     "model"),
 ]
 
 # A row over the band gives as typical its value at the typical corner and the band centre.
@@ -344,7 +357,7 @@ def plot_supply(run, out):
     for path in sorted(folder.glob("model_*.csv")):
         comment, table = model_table(path)
         temp, vdd_pa = _condition(comment)
-        if temp == 27.0:
+        if temp == 27.0 and SUPPLY_RANGE[0] <= vdd_pa <= SUPPLY_RANGE[1]:
             points.append((vdd_pa, Curve(table["pin_dbm"], table["pout_dbm"])(PSAT_DRIVE_DBM),
                            Curve(table["pin_dbm"], table["pae_pct"])(PSAT_DRIVE_DBM)))
     if len(points) < 3:
@@ -375,6 +388,107 @@ def plot_supply(run, out):
     footer(figure, run)
     figure.savefig(out, dpi=100)
     plt.close(figure)
+
+
+def control_floor():
+    return deck_param(ROOT / "bench" / "bias.sp", "vdd_pa_low")
+
+
+def supply_sweep(run, corner):
+    """Model tables of a corner at its own temperature, one for each drain supply, from the lowest."""
+    folder = run.bench("model", corner)
+    own_temp = _corner_condition(folder)[0]
+    tables = {}
+    for path in sorted(folder.glob("model_*.csv")):
+        comment, table = model_table(path)
+        temp, vdd_pa = _condition(comment)
+        if temp == own_temp:
+            tables[vdd_pa] = table
+    floor = control_floor()
+    if floor not in tables or max(tables) < SUPPLY_RANGE[1]:
+        raise ValueError(f"{folder}: model tables at VDD_PA {sorted(tables)} V do not span "
+                         f"{floor:g} to {SUPPLY_RANGE[1]:g} V")
+    return own_temp, sorted(tables.items())
+
+
+def at_psat_drive(table):
+    return (Curve(table["pin_dbm"], table["pout_dbm"])(PSAT_DRIVE_DBM),
+            Curve(table["pin_dbm"], table["pae_pct"])(PSAT_DRIVE_DBM))
+
+
+def control_transistors(run, corner):
+    """(VDD_PA, Psat, PAE) of the whole-circuit psat runs of the run at the corner."""
+    points = []
+    if corner == "typ":
+        printed = model_figures(run, corner)
+        for vdd_pa in (control_floor(), CONTROL_CHECK_VDD_PA):
+            label = f"{vdd_pa:g}".replace(".", "p")
+            names = (f"psat_circuit_vdd_pa_{label}_dbm", f"pae_circuit_vdd_pa_{label}_pct")
+            for name in names:
+                if name not in printed:
+                    raise ValueError(f"the model printed no {name} at {corner}")
+            points.append((vdd_pa, printed[names[0]], printed[names[1]]))
+    # the corner itself, and the pdc or pae_supply_cross run at the top of the supply range
+    header = (run.bench("model", corner) / "header.spice").read_text()
+    vdd = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)
+    if not vdd:
+        raise ValueError(f"{run.bench('model', corner)}/header.spice has no vdd")
+    top = f"{corner}_vdd_{float(vdd.group(1)):g}_vdd_pa_{SUPPLY_RANGE[1]:g}"
+    own_vdd_pa = _corner_condition(run.bench("model", corner))[1]
+    for name, vdd_pa in ((corner, own_vdd_pa), (top, SUPPLY_RANGE[1])):
+        figures = post_figures(run.bench("psat", name), ("pout_dbm", "pae_pct"), 2.4e9)
+        points.append((vdd_pa, figures["pout_dbm"], figures["pae_pct"]))
+    return sorted(points)
+
+
+def plot_power_control(run, out):
+    figure, (power, efficiency) = plt.subplots(1, 2, figsize=(7.5, 3.4))
+    floor = control_floor()
+    for corner in CONTROL_CORNERS:
+        temp, sweep = supply_sweep(run, corner)
+        supply = [vdd_pa for vdd_pa, _ in sweep]
+        pout, pae = zip(*(at_psat_drive(table) for _, table in sweep))
+        label = f"{corner}, {temp:g} C"
+        power.plot(supply, pout, "o-", ms=3, color=COLORS[corner], label=f"{label}, model")
+        efficiency.plot(supply, pae, "o-", ms=3, color=COLORS[corner])
+        vdd_pa, pout_t, pae_t = zip(*control_transistors(run, corner))
+        power.plot(vdd_pa, pout_t, "x", ms=8, color=COLORS[corner], label=f"{label}, transistors")
+        efficiency.plot(vdd_pa, pae_t, "x", ms=8, color=COLORS[corner])
+    power.set(xlabel="VDD_PA (V)", ylabel="Psat (dBm)", title="Psat, 5 dBm drive")
+    efficiency.set(xlabel="VDD_PA (V)", ylabel="PAE (%)", title="PAE, 5 dBm drive")
+    for axes in (power, efficiency):
+        axes.axvspan(*SUPPLY_RANGE, color="tab:green", alpha=0.10, lw=0)
+        axes.axvline(floor, color="gray", lw=0.8, ls=":")
+        axes.grid(alpha=0.3)
+    power.legend(fontsize=7, loc="lower right")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    footer(figure, run)
+    figure.savefig(out, dpi=100)
+    plt.close(figure)
+
+
+def power_control_rst(run, out):
+    """VDD_PA for each output level at typ, and the drive at the lowest supply for the levels under it."""
+    floor = control_floor()
+    temp, sweep = supply_sweep(run, "typ")
+    supply = [vdd_pa for vdd_pa, _ in sweep]
+    psat = [at_psat_drive(table)[0] for _, table in sweep]
+    lowest = sweep[0][1]
+    gain = lowest["gain_db"][0]
+    rows = []
+    for level in CONTROL_LEVELS_DBM:
+        vdd_pa = supply_for_power(supply, psat, level)
+        if vdd_pa is not None:
+            rows.append([f"{level:g}", f"{vdd_pa:.3f}", f"{PSAT_DRIVE_DBM:g}", "VDD_PA"])
+            continue
+        drive, extrapolated = drive_for_power(lowest["pin_dbm"], lowest["pout_dbm"], level)
+        how = (f"drive, extrapolated under {lowest['pin_dbm'][0]:.0f} dBm with the small-signal gain of {gain:.1f} dB"
+               if extrapolated else "drive")
+        rows.append([f"{level:g}", f"{floor:g}", f"{drive:.1f}", how])
+    lines = [f".. Generated by doc/datasheet.py from the {run.label}; do not edit."]
+    lines += list_table(f"Output power set by VDD_PA and by the drive, typ, {temp:g} C (model)",
+                        ["Output power (dBm)", "VDD_PA (V)", "Available drive (dBm)", "Set by"], rows)
+    Path(out).write_text("\n".join(lines) + "\n")
 
 
 def table_rst(run, out):
@@ -466,10 +580,12 @@ def main():
     plot_gain(run, out / "datasheet_gain.png")
     plot_supply(run, out / "datasheet_supply.png")
     plot_band(run, out / "datasheet_band.png")
+    plot_power_control(run, out / "datasheet_power_control.png")
     table_rst(run, out / "datasheet_table.rst")
     model_rst(run, out / "datasheet_model.rst")
     band_rst(run, out / "datasheet_band.rst")
     ruggedness_rst(run, out / "datasheet_ruggedness.rst")
+    power_control_rst(run, out / "datasheet_power_control.rst")
     print(f"datasheet: curves and tables from the {run.label}")
 
 

@@ -243,6 +243,91 @@ Curves
    1.65 V (the pdc row's point with VDD at 1.2 V). Made by ``doc/datasheet.py`` from the
    signoff run that the footer of the plot names.
 
+Power control
+-------------
+
+A radio sets its output power per packet. Jabex's saturated stage follows its drain supply, so
+the usual control is VDD_PA from the SoC's DC-DC converter, and the range below the specified
+1.35 V is the control range. It runs from 1.05 to 1.65 V at every corner. Output power under the
+lowest supply comes from the drive.
+
+The cascode gates and the VB replica in ``pa_bias`` both take VDD_PA. The replica's hv device
+(``XMvbh``) holds its source, the drain of the lv replica ``XMvbl``, one gate-source voltage
+under VDD_PA, and that voltage is 0.89 V at slow_hot with the replica's 290 uA. As VDD_PA falls,
+``XMvbl`` goes into triode and VB must rise to carry the current that ``XMpvb`` still forces. At
+1.00 V and slow_hot, ``XMvbl`` is left with 0.11 V and VB is 11 % over its value at 1.5 V. The
+cells' common-source devices follow, because the replica copies the whole stack. Below about
+0.9 V ``XMpvb`` leaves saturation as well, and VB rises towards 1 V. The lv gate's peak under
+drive rises with VB, from 1.01 to 1.11 V at the corners' own supplies to 1.12 to 1.15 V at
+1.05 V, so the 1.2 V rating of the thin oxide would be the next limit. The bottom of the range is
+the lowest supply at which VB stays within 10 % of its value at 1.5 V at every corner, 1.01 V at
+slow_hot, rounded up to 1.05 V. It is set once, as ``vdd_pa_low`` in ``bench/bias.sp``, which the
+bias bench, the model and this datasheet read.
+
+.. list-table:: The control range at each corner, own VDD and temperature, 5 dBm available drive
+   :header-rows: 1
+
+   * - Corner
+     - VB at 1.5 V
+     - VB at 1.05 V
+     - VDD_PA at which VB is 10 % off
+     - Psat at 1.05 V
+     - PAE at 1.05 V
+     - lv gate peak at 1.05 V
+   * - typ
+     - 0.596 V
+     - 0.621 V (+4.2 %)
+     - 0.92 V
+     - 14.1 dBm
+     - 21.7 %
+     - 1.14 V
+   * - slow_hot
+     - 0.633 V
+     - 0.678 V (+7.1 %)
+     - 1.01 V
+     - 11.3 dBm
+     - 12.0 %
+     - 1.12 V
+   * - fast_cold
+     - 0.564 V
+     - 0.581 V (+2.9 %)
+     - 0.84 V
+     - 15.6 dBm
+     - 27.5 %
+     - 1.15 V
+   * - slow_cold
+     - 0.643 V
+     - 0.666 V (+3.6 %)
+     - 0.93 V
+     - 11.8 dBm
+     - 14.8 %
+     - 1.15 V
+
+The supply at which VB is 10 % off comes from a 10 mV ``.dc`` sweep of VDD_PA on the bias bench,
+and the figures at 1.05 V from the psat deck at that supply. Note that the output at the bottom
+of the range depends on the corner far more than at 1.5 V (4.3 dB from slow_hot to fast_cold),
+because the hv device's gate drive there is small and follows its threshold.
+
+The bias bench also finds VB at 1.5 V and at the lowest control supply, and the ``pc_bias`` row
+bounds the change at 10 % at every corner. The model repeats its block runs at 1.05, 1.2, 1.35,
+1.5 and 1.65 V at typ and slow_hot, each at the corner's own temperature, and at typ it runs the
+whole-circuit psat deck at 1.05 and 1.2 V. The ``pc_agreement`` row holds the model within 0.5 dB
+of those two points, and ``pc_pae`` holds the PAE at 1.2 V and typ at 20 % or more.
+
+.. figure:: datasheet_power_control.png
+
+   Psat and PAE at 5 dBm drive against VDD_PA at typ (27 C) and slow_hot (125 C). The lines are
+   the model, the crosses the whole-circuit psat runs of the same signoff run, the shaded band the
+   specified supply range, and the dotted line the bottom of the control range. Made by
+   ``doc/datasheet.py`` from the signoff run that the footer of the plot names.
+
+For a wanted output power at typ, the table gives the VDD_PA at 5 dBm drive, or, for levels
+under the Psat of the lowest supply, the available drive at that supply. Both are read from the
+model's curves. The drive staircase starts at -15 dBm, so a level that needs less drive is
+extrapolated with the gain at -15 dBm, as the table says.
+
+.. include:: datasheet_power_control.rst
+
 Layout
 ------
 
