@@ -392,3 +392,72 @@ The reviewer's check of the 30 ohm centre-tap resistor held: it carries no DC an
 current, and its time constant with the gates is under 0.1 ns, so bias settling is unchanged
 (bias_settle met, at most 0.00013 %).
 
+
+Fourth cut: harmonics, power control, enable and the schematic as drawn
+------------------------------------------------------------------------
+
+The plan for the harmonic trap, power control by the drain supply, the enable hold-down and the
+schematic as drawn had one independent review, with only the specification, the plan and the
+landed circuits, by hand arithmetic. Figures are from the sign-off run that the README's results
+name, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and where it stands
+   * - 1
+     - A harmonic row in dBc passes an H3 of -19 dBm at 20.4 dBm out, where the spurious limit
+       is -30 dBm. One Q 8 trap gains about 19 dB against the network's 9 + j72 ohm at 3f0, and
+       about 17 dB with the MIM's bcs capacitors, where fast_cold needs 22 dB.
+     - serious
+     - The row ``harmonics`` is in dBm, at most -30 dBm for H2 and H3 at 2.400 and 2.4835 GHz at
+       every corner. The trap is centred on 3 x 2.4417 GHz with its Q stated at 3f0 from its
+       geometry. Three attempts at the second section are recorded in
+       ``doc/failures/third_harmonic.rst``.
+     - HARMONICS_RESULT
+   * - 2
+     - Below about 1 V of drain supply the stage is current-limited and the bias drops out.
+     - serious
+     - The control range runs from 1.05 V, where VB is within 10 % of its 1.5 V value at every
+       corner, to 1.65 V. Lower power comes from the drive.
+     - PC_RESULT
+   * - 3
+     - A switch from the node between the devices to VSS turns the hv device on, and pulling the
+       cascode gate towards VDD slows turn-on past 1 us.
+     - serious
+     - ENABLE_FIX_3
+     - ENABLE_RESULT_3
+   * - 4
+     - A hold-down driven from EN in the VDD domain is never asserted when VDD_PA rises before
+       VDD with EN tied to VDD.
+     - medium
+     - ENABLE_FIX_4
+     - ENABLE_RESULT_4
+   * - 5
+     - The trap's loss set from a Q at 2.4 GHz, like the windings', would make the notch look
+       about 10 dB deeper than a Q stated at 3f0.
+     - minor
+     - The trap's resistance is its inductor's reactance at 3 x 2.4417 GHz over a Q of 16, with
+       the basis beside it in ``circuit/pa_xfmr.spice`` (one TopMetal2 turn, skin depth and
+       edge crowding give Q 24, and we take 16).
+     - The harmonic row in every psat run (row 1).
+   * - 6
+     - The hv model divides its pre-layout fringe by the finger count, so writing the hv devices
+       as single fingers would add about 0.32 pF on each drain and source.
+     - minor
+     - The hv devices stay in their drawn 100 um units. The lv devices are written as single
+       fingers counted by ``m``.
+     - The README's table of schematic against extraction: 20.74 dB, 18.87 dBm and 30.30 %
+       against 21.63 dB, 18.84 dBm and 33.29 % at typ (commit eecb0a6). A scratch run with the
+       cascode as 300 single fingers gave 20.10 dB and 18.39 dBm, as the finding expects.
+   * - 7
+     - The node between the devices settles on nanoamps over milliseconds, so an EN-low
+       transient must start from the EN-low operating point.
+     - minor
+     - ENABLE_FIX_7
+     - ENABLE_RESULT_7

@@ -44,18 +44,18 @@ Every row of the specification and of the project is met on the drawn core as Ma
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
-The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The mismatch rows share one draw among the fingers of each merged group, which overstates that group's mismatch, so they are conservative. The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat --samples 10` at each corner and its supplies, commit 69da47a): 16.41 to 16.49 dBm with `parting_pct` at most 3.38 % at slow_hot, and 20.25 to 20.33 dBm with at most 2.84 % at fast_cold.
+The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The merged netlist draws mismatch once per `m` group. The kit scales an instance's threshold and mobility draws (`delvto`, `factuo`) by 1/sqrt(m w l), so one draw for a group has the spread of the group's fingers drawn one by one. The width and length draws (`dw`, `dl`, 4 nm and 2 nm) are absolute and not scaled, so the fingers of a group share one, as the fingers of any single instance of that width do. The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat --samples 10` at each corner and its supplies, commit 69da47a): 16.41 to 16.49 dBm with `parting_pct` at most 3.38 % at slow_hot, and 20.25 to 20.33 dBm with at most 2.84 % at fast_cold.
 
 ### Schematic against extraction
 
-The schematics predict the drawn core only roughly, because the three netlists of `pa_cell` and `pa_driver` differ in their capacitance. At typ, with the same circuits around them:
+The schematics of `pa_cell` and `pa_driver` write each lv device as the layout draws it, single 5 um fingers counted by `m`, so that they keep the outer fringe capacitance that the kit's lv model divides by the finger count. At typ, with the same circuits around them:
 
-| Netlist of pa_cell and pa_driver | Gain at 2.4 GHz | Psat | PAE |
-|---|---|---|---|
-| schematic (one instance of 120 fingers per lv device, estimated wiring) | 19.13 dB | 18.44 dBm | 29.93 % |
-| extraction (Magic's, merged by `m`, what every row uses) | 21.52 dB | 18.96 dBm | 33.69 % |
+| Netlist of pa_cell and pa_driver | Gain at 2.4 GHz | Psat | PAE | DC power at Psat |
+|---|---|---|---|---|
+| schematic (lv devices as drawn, hv devices in their drawn 100 um units, estimated wiring) | 20.74 dB | 18.87 dBm | 30.30 % | 244.0 mW |
+| extraction (Magic's, merged by `m`, what every row uses) | 21.63 dB | 18.84 dBm | 33.29 % | 220.2 mW |
 
-The schematic and the extraction differ in three ways. The kit's lv model divides its outer fringe capacitance by the finger count, so the schematic's 120-finger device keeps 1/120 of it, where the extraction's single fingers keep all of it (about 0.2 pF more on each gate, half of it to the drain). The kit's pre-layout adders (`pre_layout=1`, the schematic's default) lengthen the overlap and add fringe to the hv device, which the extraction leaves to Magic. The schematic's wiring is estimated with `cparasitic`, where the extraction has Magic's wiring capacitance and 300 single hv fingers a side, each with the model's own gate resistance. The interstage is tuned on the extraction, so on the schematic the lighter gates resonate above the band and the gain is lower. On this circuit the schematic reads 2.4 dB low in gain and 0.5 dB low in Psat at typ, and a designer should tune on the extraction. With the first tuning the error had the other sign: the schematic gave 18.74 dB against 13.83 dB on the extraction, because then the interstage had been tuned on the lighter gates. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --schematic` at commit 69da47a and from the run of the results above. Both read the gain from the sparam bench's 2.5 MHz sweep (see the benches below).
+The schematic now comes within 0.9 dB of the extraction's gain and 0.04 dB of its Psat. With one 120-finger instance per lv device it read 19.13 dB and 18.44 dBm (commit 69da47a, the network before the harmonic trap), about 0.2 pF lighter on each gate. What remains is mostly efficiency. Both netlists idle at the same 58.1 mA on VDD_PA and reach the same drain swing (1.47 V per side), but the schematic swings the cells' gates 0.52 V against 0.48 V, and the saturated stage turns the extra drive into 24 mW more drain current rather than into power. Three scratch runs of the schematic looked for the cause and did not find it. With the hv model's pre-layout adders off (`pre_layout=0` on the cascode) it gave 20.56 dB, 18.96 dBm and 30.36 %, so the hv devices' pre-layout fringe is not it. With the cascode as 300 single fingers it gave 20.10 dB, 18.39 dBm and 28.70 %, because the hv model divides its pre-layout fringe by the finger count too, so the hv devices stay in their drawn 100 um units. With the drawn junction areas written on both devices (shared diffusions, 0.95 um2 per lv finger, 1.9 um2 per hv finger) it gave 20.87 dB, 18.89 dBm and 30.51 %. The schematic's wiring capacitance is an estimate, where the extraction has Magic's, and that is the part not yet compared. A designer should still tune on the extraction. The figures come from `signoff sim signoff/jabex.toml sparam psat --corner typ --at vdd=1.2 --at vdd_pa=1.5`, with and without `--schematic`, at commit eecb0a6, the three variants from the same command on scratch copies.
 
 ### Budget against measured
 
