@@ -1,0 +1,55 @@
+* Jabex enable: the node between the devices of each stack with EN low, at turn-on and with VDD_PA first
+.include circuit/jabex_pa.spice
+
+* 100 ohm differential source, 5 dBm available from t = 0
+.param f0=2.4g pav_dbm=5 drive=1
+.param vemf={sqrt(8*100*1e-3*pwr(10,pav_dbm/10))/2}
+Vsp sp 0 SIN(0 {drive*vemf} {f0} 0)
+Vsn sn 0 SIN(0 {-drive*vemf} {f0} 0)
+Rsp sp RFIN_P 50
+Rsn sn RFIN_N 50
+
+* Each run starts from its own operating point, with EN low. VDD steps up from vdd_start at
+* tsupply, and EN from 0 at ten, so EN follows VDD exactly when both times and ramps agree.
+.param vdd_start=1 tsupply=0 tramp=1n
+.param ten=1 tedge=1n
+Vvdd VDD 0 PWL(0 {vdd_start*vdd} {tsupply} {vdd_start*vdd} {tsupply+tramp} {vdd})
+Vvdd_pa VDD_PA 0 {vdd_pa}
+Ven en_drv 0 PWL(0 0 {ten} 0 {ten+tedge} {vdd})
+Ren en_drv EN 1k
+
+XDUT RFIN_P RFIN_N RFOUT EN VDD VDD_PA 0 jabex_pa
+Rload RFOUT 0 50
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+
+* EN low under drive
+save v(sp) v(sn) v(RFOUT) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+tran 2p 20n 0 2p
+wrdata enable_low.txt v(sp) v(sn) v(RFOUT) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+
+* EN edge at 5 ns under drive
+alterparam ten=5n
+reset
+save v(sp) v(sn) v(RFOUT) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+tran 2p 600n 0 4p
+wrdata enable_on.txt v(sp) v(sn) v(RFOUT) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+
+* VDD_PA up from the start, VDD and EN with it from 0 V over 1 us, no drive
+alterparam drive=0
+alterparam vdd_start=0
+alterparam tsupply=100n
+alterparam tramp=1u
+alterparam ten=100n
+alterparam tedge=1u
+reset
+save v(VDD) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+tran 1n 5u 0 2n
+wrdata enable_order.txt v(VDD) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+.endc
+
+.end
