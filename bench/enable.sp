@@ -11,8 +11,8 @@ Rsn sn RFIN_N 50
 
 * Each run starts from its own operating point, with EN low. VDD steps up from vdd_start at
 * tsupply, and EN from 0 at ten, so EN follows VDD exactly when both times and ramps agree.
-.param vdd_start=1 tsupply=0 tramp=1n
-.param ten=1 tedge=1n
+.param vdd_start=1 tsupply=1 tramp=1n
+.param ten=10n tedge=1n
 Vvdd VDD 0 PWL(0 {vdd_start*vdd} {tsupply} {vdd_start*vdd} {tsupply+tramp} {vdd})
 Vvdd_pa VDD_PA 0 {vdd_pa}
 Ven en_drv 0 PWL(0 0 {ten} 0 {ten+tedge} {vdd})
@@ -27,16 +27,11 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 
-* EN low under drive
-save v(sp) v(sn) v(RFOUT) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
-tran 2p 20n 0 2p
-wrdata enable_low.txt v(sp) v(sn) v(RFOUT) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
-
-* EN edge at 5 ns under drive
-alterparam ten=5n
-reset
+* EN low under drive for 10 ns, then the EN edge under drive
+* The output is within 0.2 dB about 75 ns after the edge at fast_cold and drifts by less than
+* 0.05 dB after 250 ns, so the record ends there.
 save v(sp) v(sn) v(RFOUT) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
-tran 2p 600n 0 4p
+tran 2p 260n 0 4p
 wrdata enable_on.txt v(sp) v(sn) v(RFOUT) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
 
 * VDD_PA up from the start, VDD and EN with it from 0 V over 1 us, no drive
@@ -47,9 +42,17 @@ alterparam tramp=1u
 alterparam ten=100n
 alterparam tedge=1u
 reset
-save v(VDD) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
-tran 1n 5u 0 2n
-wrdata enable_order.txt v(VDD) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+save v(VDD) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+tran 1n 3u 0 2n
+wrdata enable_order.txt v(VDD) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+
+* the same over 10 ns
+alterparam tramp=10n
+alterparam tedge=10n
+reset
+save v(VDD) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
+tran 0.1n 600n 0 0.2n
+wrdata enable_order_fast.txt v(VDD) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
 .endc
 
 .end

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.enable import settling_time  # noqa: E402
+from measure.enable import rising_edge, settling_time  # noqa: E402
 from measure.power import checked_drive_dbm, fundamental_power_dbm  # noqa: E402
 from measure.spicedata import read_wrdata  # noqa: E402
 
@@ -17,54 +17,62 @@ PERIODS = 12
 R_LOAD = 50.0
 R_SOURCE = 100.0
 TOLERANCE_DB = 0.2
-# The output must stay within the tolerance over the last 100 ns, a quarter of the record after the edge.
+# The output must stay within the tolerance over the last 100 ns, 40 % of the record after the edge.
 HOLD = 100e-9
 # VB sits near 0.5 V once the bias runs.
 RUNNING_FLOOR = 0.25
 
 MIDDLES = ["v(xdut.xcella.sp)", "v(xdut.xcella.sn)", "v(xdut.xcellb.sp)", "v(xdut.xcellb.sn)"]
+ORDER = ["time", "v(vdd)", "v(en)", "v(xdut.vb)"] + MIDDLES
 
 
-def highest_middle(table):
-    """Largest drain-source voltage of the four lv devices over the whole record."""
-    return max(float(np.max(table[name])) for name in MIDDLES)
+def highest_middle(table, keep=None):
+    """Largest drain-source voltage of the four lv devices, over the whole record or where keep is set."""
+    if keep is None:
+        keep = np.ones(table["time"].shape, dtype=bool)
+    if not np.any(keep):
+        raise ValueError("no samples in the part of the record asked for")
+    return max(float(np.max(table[name][keep])) for name in MIDDLES)
 
 
-def rising_edge(t, en):
-    """Time at which EN first crosses half of its final value."""
-    final = float(en[-1])
-    if not final > RUNNING_FLOOR:
-        raise ValueError(f"EN ends at {final:.3f} V, it never rose")
-    above = np.flatnonzero(en >= final / 2)
-    index = int(above[0])
-    if index == 0:
-        raise ValueError("EN is high from the start of the turn-on record")
-    return float(np.interp(final / 2, en[index - 1:index + 1], t[index - 1:index + 1]))
+def supply_order(table, name):
+    """Highest middle node of a record in which VDD and EN rise together after VDD_PA, and VB at its end."""
+    vdd, en = table["v(vdd)"], table["v(en)"]
+    if not vdd[0] < 0.01 * vdd[-1]:
+        raise ValueError(f"VDD starts at {vdd[0]:.3f} V in {name}")
+    if not np.max(np.abs(en - vdd)) < 0.05 * vdd[-1]:
+        raise ValueError(f"EN parts from VDD by {np.max(np.abs(en - vdd)):.3f} V in {name}")
+    vb_end = float(table["v(xdut.vb)"][-1])
+    if not vb_end > RUNNING_FLOOR:
+        raise ValueError(f"VB ends at {vb_end:.3f} V in {name}, the bias never ran")
+    return highest_middle(table), vb_end
 
 
 def main(folder, f0):
-    low = read_wrdata(os.path.join(folder, "enable_low.txt"), ["time", "v(sp)", "v(sn)", "v(rfout)"] + MIDDLES)
     on = read_wrdata(os.path.join(folder, "enable_on.txt"),
                      ["time", "v(sp)", "v(sn)", "v(rfout)", "v(en)", "v(xdut.vb)"] + MIDDLES)
-    order = read_wrdata(os.path.join(folder, "enable_order.txt"), ["time", "v(vdd)", "v(xdut.vb)"] + MIDDLES)
+    order = read_wrdata(os.path.join(folder, "enable_order.txt"), ORDER)
+    order_fast = read_wrdata(os.path.join(folder, "enable_order_fast.txt"), ORDER)
 
-    # EN low under drive
-    pin_dbm = checked_drive_dbm(low["time"], low["v(sp)"] - low["v(sn)"], f0, PERIODS, R_SOURCE, PAV_DBM)
-    off_pout = fundamental_power_dbm(low["time"], low["v(rfout)"], f0, PERIODS, R_LOAD)
+    t = on["time"]
+    emf = on["v(sp)"] - on["v(sn)"]
+    start, edge = rising_edge(t, on["v(en)"])
+    low = t <= start
+
+    # EN low under drive: the last periods before EN starts to rise
+    pin_dbm = checked_drive_dbm(t[low], emf[low], f0, PERIODS, R_SOURCE, PAV_DBM)
+    off_pout = fundamental_power_dbm(t[low], on["v(rfout)"][low], f0, PERIODS, R_LOAD)
 
     # EN edge under drive
-    checked_drive_dbm(on["time"], on["v(sp)"] - on["v(sn)"], f0, PERIODS, R_SOURCE, PAV_DBM)
-    edge = rising_edge(on["time"], on["v(en)"])
-    ton, on_pout = settling_time(on["time"], on["v(rfout)"], f0, edge, R_LOAD, TOLERANCE_DB, PERIODS, HOLD)
+    checked_drive_dbm(t, emf, f0, PERIODS, R_SOURCE, PAV_DBM)
+    ton, on_pout = settling_time(t, on["v(rfout)"], f0, edge, R_LOAD, TOLERANCE_DB, PERIODS, HOLD)
 
-    # VDD_PA before VDD
-    if not order["v(vdd)"][0] < 0.01 * order["v(vdd)"][-1]:
-        raise ValueError(f"VDD starts at {order['v(vdd)'][0]:.3f} V in the supply-order record")
-    vb_end = float(order["v(xdut.vb)"][-1])
-    if not vb_end > RUNNING_FLOOR:
-        raise ValueError(f"VB ends at {vb_end:.3f} V in the supply-order record, the bias never ran")
+    # VDD_PA before VDD, EN with VDD
+    order_peak, vb_end = supply_order(order, "enable_order.txt")
+    order_fast_peak, _ = supply_order(order_fast, "enable_order_fast.txt")
 
-    stress = {"low": highest_middle(low), "on": highest_middle(on), "order": highest_middle(order)}
+    stress = {"low": highest_middle(on, low), "on": highest_middle(on, ~low),
+              "order": max(order_peak, order_fast_peak)}
 
     for name, value in stress.items():
         print(f"vds_lv_{name}_v = {value:.4f}")

@@ -1,4 +1,4 @@
-"""Turn-on time of an RF output, from its fundamental power period by period."""
+"""Turn-on time of an RF output, from its fundamental power period by period, and the enable edge."""
 
 import math
 
@@ -8,6 +8,11 @@ from measure.power import fundamental_power_dbm
 
 # Least resampling density, points per period, as in measure.power
 _SAMPLES_PER_PERIOD = 256
+
+# An enable below this fraction of its final value has not started to rise
+_START_FRACTION = 0.02
+# and one that ends below this voltage never rose
+_HIGH_FLOOR = 0.25
 
 
 def _record(t, v):
@@ -77,3 +82,23 @@ def settling_time(t, v, f0, t_edge, r_load, tolerance_db, final_periods, hold):
         raise ValueError(f"within {tolerance_db} dB for only the last {end - settled:.4g} s, "
                          f"{hold:.4g} s needed")
     return settled - t_edge, final
+
+
+def _crossing(t, v, level):
+    above = np.flatnonzero(v >= level)
+    index = int(above[0])
+    if index == 0:
+        raise ValueError("EN is high from the start of the record")
+    return float(np.interp(level, v[index - 1:index + 1], t[index - 1:index + 1]))
+
+
+def rising_edge(t, en):
+    """Times at which EN first leaves its low level (2 % of its final value) and crosses half of it.
+
+    EN must start low and end high, its final value being the last sample.
+    """
+    t, en = _record(t, en)
+    final = float(en[-1])
+    if not final > _HIGH_FLOOR:
+        raise ValueError(f"EN ends at {final:.3f} V, it never rose")
+    return _crossing(t, en, _START_FRACTION * final), _crossing(t, en, final / 2)

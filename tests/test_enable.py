@@ -1,11 +1,11 @@
-"""Tests of the turn-on time from the per-period fundamental."""
+"""Tests of the turn-on time from the per-period fundamental, and of the enable edge."""
 
 import math
 
 import numpy as np
 import pytest
 
-from measure.enable import period_power_dbm, settling_time
+from measure.enable import period_power_dbm, rising_edge, settling_time
 
 F0 = 2.4e9
 PERIOD = 1 / F0
@@ -101,3 +101,38 @@ def test_bad_inputs():
     backwards[[10, 11]] = backwards[[11, 10]]
     with pytest.raises(ValueError, match="increasing"):
         settling_time(backwards, v, F0, EDGE, 50.0, 0.2, 12, 50e-9)
+
+
+def ramp(start, rise, high, end=40e-9, step=10e-12):
+    t = np.arange(0.0, end + step / 2, step)
+    return t, high * np.clip((t - start) / rise, 0.0, 1.0)
+
+
+def test_rising_edge():
+    # a 1 ns ramp to 1.32 V from 10 ns leaves 2 % after 20 ps and crosses half at 10.5 ns
+    t, en = ramp(10e-9, 1e-9, 1.32)
+    start, edge = rising_edge(t, en)
+    assert start == pytest.approx(10.02e-9, abs=1e-12)
+    assert edge == pytest.approx(10.5e-9, abs=1e-12)
+
+    # a slower ramp moves the half crossing, not the start
+    t, en = ramp(10e-9, 4e-9, 1.32)
+    start, edge = rising_edge(t, en)
+    assert start == pytest.approx(10.08e-9, abs=1e-12)
+    assert edge == pytest.approx(12e-9, abs=1e-12)
+
+
+def test_rising_edge_bad_inputs():
+    t, en = ramp(10e-9, 1e-9, 1.32)
+
+    with pytest.raises(ValueError, match="never rose"):
+        rising_edge(t, 0.01 * en)
+    with pytest.raises(ValueError, match="high from the start"):
+        rising_edge(t, np.full_like(en, 1.32))
+    with pytest.raises(ValueError, match="shape"):
+        rising_edge(t, en[:-1])
+
+    broken = en.copy()
+    broken[-1] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        rising_edge(t, broken)
