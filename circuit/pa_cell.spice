@@ -22,21 +22,22 @@ XMcgp DP gc sp VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=30
 XMcgn DN gc sn VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=30
 
 * hold-down of sp and sn while VB is low
-* With both devices off, sp and sn float up on leakage to about 1.17 V, and the rising bias
-* kicks them past the lv device's 1.2 V. Each pmos then sinks about 0.1 uA, which the cascode
-* carries in subthreshold about 60 mV lower. It is on with EN low or VDD absent, because its
-* gate is at VB, and lets go once VB is up. Each well is its own and tied to the source.
-* 0.3 x 10 um (the kit's longest PCell) keeps the sink within 80 to 140 nA at every corner, so the
-* four sinks stay inside the EN-low budget at typ.
-XMhp VSS vbh sp sp sg13_hv_pmos w=0.3u l=10u ng=1
-XMhn VSS vbh sn sn sg13_hv_pmos w=0.3u l=10u ng=1
+* With EN low both devices of a stack are off, and sp and sn float up on leakage to about
+* 1.17 V. The rising bias then kicks them through the lv gate-drain capacitance by up to 35 mV
+* before the lv device conducts, past its 1.2 V at fast_cold. Each pmos sinks 100 to 140 nA,
+* which the cascode carries in subthreshold 15 to 100 mV lower. Its gate follows VB, so it is on
+* with EN low or VDD absent and lets go once VB is up. Each well is its own, tied to the source.
+* 0.3 x 10 um is the kit's narrowest and longest hv pmos: at VDD_PA 1.65 V the four sinks take
+* 0.45 uA at typ, inside the 1 uA with EN low.
+XMhp VSS hgp sp sp sg13_hv_pmos w=0.3u l=10u ng=1
+XMhn VSS hgn sn sn sg13_hv_pmos w=0.3u l=10u ng=1
 
-* VB for the hold-down, from the gates' midpoint
-* Tied straight to GP and GN, the pmos gates added about 25 fF with Miller to each gate and took
-* 0.03 dB off Psat at typ. Through 50 kohm each the differential swing cancels at vbh, and each
-* gate sees only 50 kohm to a virtual ground.
-XRhp GP vbh VSS rhigh w=0.5u l=17u
-XRhn GN vbh VSS rhigh w=0.5u l=17u
+* gates of the hold-down to VB through GP and GN
+* Tied straight to the gate, the pmos would hang its gate capacitance, with Miller, between
+* the lv gate and drain. 50 kohm leaves the gate free to follow sp at f0 and loads each gate
+* with about 50 kohm, against the tank's 650 ohm.
+XRhp GP hgp VSS rhigh w=0.5u l=17u
+XRhn GN hgn VSS rhigh w=0.5u l=17u
 
 * cascode gate to VDD_PA, 12 x 8.4 pF bypass, about eight times the hv gate capacitance
 * of both sides; it carries only the even harmonics because both sides share the node

@@ -24,6 +24,7 @@ CONT = (6, 0)
 METAL1 = (8, 0)
 METAL2 = (10, 0)
 PSD = (14, 0)
+NWELL = (31, 0)
 VIA1 = (19, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
@@ -123,6 +124,9 @@ def pcell_specs():
         "mim_60": ("cmim", {"w": "60u", "l": "60u"}, [(36, 0), METAL5, TOPMETAL1]),
         "mim_75": ("cmim", {"w": "75u", "l": "75u"}, [(36, 0), METAL5, TOPMETAL1]),
         "rhigh_gc": ("rhigh", {"w": "1u", "l": "3.3u"}, [(128, 0), GATPOLY, CONT]),
+        "hv_hold": ("pmosHV", {"w": "0.3u", "l": "10u", "ng": 1}, mos + [THICKOX, NWELL]),
+        "rhigh_hold": ("rhigh", {"w": "0.5u", "l": "17u"}, [(128, 0), GATPOLY, CONT]),
+        "tap_hold": ("ntap1", {"w": "1u", "l": "1u"}, [ACTIV, CONT, NWELL]),
         "rppd_term": ("rppd", {"w": "10u", "l": "1.65u"}, [(128, 0), GATPOLY, CONT]),
         "rppd_load": ("rppd", {"w": "10u", "l": "3u"}, [(128, 0), GATPOLY, CONT]),
         "tap_row": ("ptap1", {"w": "8u", "l": "0.8u"}, [ACTIV, CONT, PSD]),
@@ -183,11 +187,11 @@ class Drawing:
             counts[kind] = self.cuts(kind, x0 + margin, y0 + margin, x1 - margin, y1 - margin, pitch)
         return counts
 
-    def place(self, cell, x, y, mirror=False):
+    def place(self, cell, x, y, mirror=False, rotation=0.0):
         if mirror:
             self.cell.add(gdstk.Reference(cell, (x, y), rotation=math.pi, x_reflection=True))
         else:
-            self.cell.add(gdstk.Reference(cell, (x, y)))
+            self.cell.add(gdstk.Reference(cell, (x, y), rotation=rotation))
 
     def pin(self, metal, name, x0, y0, x1, y1):
         layer = METAL_LAYER[metal]
@@ -309,6 +313,16 @@ class Cell:
     mim_pitch = 77.0
     bypass_top = -11.0
     rhigh_y = -252.0
+
+    # hold-down of sp, between the gate band and the coupling capacitor on the left (mirrored for sn)
+    hold_x = -181.2               # left edge of the pmos active, drawn upright
+    hold_top = 23.0               # top of its active, the source end
+    hold_drain = (11.8, 12.6)     # drain pad and its M2 line to the VSS strap
+    hold_gate = (21.3, 21.66)     # gate contact row, level with the rhigh's upper head
+    hold_tap = 23.6               # bottom of the well tap above the source
+    hold_sp = (-180.6, -179.6)    # M5 riser from the sp line to the source
+    rhigh_hold = (-184.5, 4.2)    # lower corner of the rhigh body, lower head over the GP band
+    vss_strap = (-162.9, -160.9)  # the M2 and M3 VSS strap at the left end of the array
 
     # drain crossing in the channel
     riser = (0.0, 8.0)           # DP on TopMetal1 from band 2 down to band 1
@@ -479,6 +493,9 @@ def draw_cell(cells):
 
     draw_gate_bands(d)
     draw_inner_lines(d)
+    hold = draw_hold_down(cells)
+    d.place(hold.cell, 0.0, 0.0)
+    d.place(hold.cell, 0.0, 0.0, mirror=True)
     draw_drain_bands(d, record)
     draw_cascode_gate(d, cells)
 
@@ -536,6 +553,51 @@ def draw_inner_lines(d):
     d.metal("M5", 6.5, 8.6, 8.0, c.inner_m5[1])
     d.metal("M5", 6.5, c.inner_m5[0], c.channel, c.inner_m5[1])
     d.cuts("tv1", -4.58, 8.72, -1.92, 9.7)
+
+
+def draw_hold_down(cells):
+    """Hold-down of sp: the pmos sink with its well tap, and the rhigh from GP to its gate.
+
+    Drawn on the left, where sp and GP are on M5, and mirrored onto sn and GN on the right.
+    """
+    c = Cell
+    h = Drawing("pa_cell_hold")
+    x0, x1 = c.hold_x, c.hold_x + 0.3
+
+    # pmos upright, source at the top: the PCell turned a quarter clockwise
+    h.place(cells["hv_hold"], x0, c.hold_top, rotation=-math.pi / 2)
+    # well tap above the source, in one well and thick-oxide area with the device and its gate pad
+    h.place(cells["tap_hold"], x0 - 0.35, c.hold_tap)
+    # a tap in thick oxide needs 0.62 um of well around it (NW.e1)
+    for layer in (NWELL, THICKOX):
+        h.box(layer, x0 - 1.5, c.hold_top - 11.3, x0 + 1.3, c.hold_tap + 1.7)
+
+    # gate contact on a poly tab to the left of the channel
+    gate = c.hold_gate
+    h.box(GATPOLY, x0 - 0.9, gate[0], x0 - 0.1, gate[1])
+    h.box(PSD, x0 - 1.1, gate[0] - 0.2, x0, gate[1] + 0.2)
+    h.cuts("cont", x0 - 0.8, gate[0] + 0.1, x0 - 0.6, gate[1] - 0.1)
+
+    # rhigh: lower head down to the GP band on M5, upper head along the gate row on M1
+    rx, ry = c.rhigh_hold
+    h.place(cells["rhigh_hold"], rx, ry)
+    h.box(METAL1, rx - 0.25, c.gate_m5[0] + 0.8, rx + 0.75, ry - 0.15)
+    h.stack("M1", "M5", rx - 0.25, c.gate_m5[0] + 0.8, rx + 0.75, c.gate_m5[1] - 0.2)
+    h.box(METAL1, rx + 0.02, gate[0], x0 - 0.5, gate[1])
+
+    # source and tap up to M5, then over to the riser that the sp line feeds
+    h.box(METAL1, x0 - 0.05, c.hold_top - 0.3, x1 + 0.05, c.hold_tap + 0.1)
+    h.stack("M1", "M5", x0 - 0.35, c.hold_tap, x0 + 0.65, c.hold_tap + 1.0)
+    h.metal("M5", x0 - 0.35, c.hold_tap, c.hold_sp[1], c.hold_tap + 1.0)
+    h.metal("M5", c.hold_sp[0], c.inner_m5[0], c.hold_sp[1], c.hold_tap + 1.0)
+    h.metal("M5", c.hold_sp[0], c.inner_m5[0], -c.edge + 1.0, c.inner_m5[1])
+
+    # drain down to a pad, M2 over to the VSS strap
+    low, high = c.hold_drain
+    h.box(METAL1, x0 - 0.1, low, x1 + 0.1, c.hold_top - 10.38)
+    h.metal("M2", x0 - 0.1, low, c.vss_strap[1], high)
+    h.cuts("via1", x0 - 0.05, low + 0.05, x1 + 0.05, high - 0.1)
+    return h
 
 
 def draw_drain_bands(d, record):
