@@ -28,8 +28,8 @@ set wr_vecnames
 set wr_singlescale
 
 * EN low under drive for 10 ns, then the EN edge under drive
-* The output is within 0.2 dB about 75 ns after the edge at fast_cold and drifts by less than
-* 0.05 dB after 250 ns, so the record ends there.
+* Turn-on takes 73 to 126 ns at the corners, and the post script needs the last 100 ns within
+* 0.2 dB. At fast_cold the output 250 ns after the edge read 0.034 dB above that of a 600 ns record.
 save v(sp) v(sn) v(RFOUT) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)
 tran 2p 260n 0 4p
 wrdata enable_on.txt v(sp) v(sn) v(RFOUT) v(EN) v(xdut.vb) v(xdut.xcella.sp) v(xdut.xcella.sn) v(xdut.xcellb.sp) v(xdut.xcellb.sn)

@@ -23,19 +23,21 @@ XMcgn DN gc sn VSS sg13_hv_nmos w=100u l=0.45u ng=10 m=30
 
 * hold-down of sp and sn while VB is low
 * With EN low both devices of a stack are off, and sp and sn float up on leakage to about
-* 1.17 V. The rising bias then kicks them through the lv gate-drain capacitance by up to 35 mV
-* before the lv device conducts, past its 1.2 V at fast_cold. Each pmos sinks 100 to 140 nA,
-* which the cascode carries in subthreshold 15 to 100 mV lower. Its gate follows VB, so it is on
-* with EN low or VDD absent and lets go once VB is up. Each well is its own, tied to the source.
-* 0.3 x 10 um is the kit's narrowest and longest hv pmos: at VDD_PA 1.65 V the four sinks take
-* 0.45 uA at typ, inside the 1 uA with EN low.
+* 1.17 V. The rising bias then kicks them through the lv gate-drain capacitance by 20 to 50 mV
+* before the lv device conducts, past its 1.2 V at fast_cold. Each pmos sinks 40 to 155 nA,
+* which the cascode carries in subthreshold 15 to 140 mV lower at the four corners. Its gate
+* follows VB, so it is on with EN low or VDD absent and lets go once VB is up. Each well is its
+* own, tied to the source.
+* 0.3 x 10 um is the kit's narrowest and longest hv pmos: the four sinks take 0.44 uA at typ with
+* the supplies at their maximum, of the 1 uA allowed with EN low. 0.6 um took 0.89 uA there and
+* lowered the node by only 10 mV more.
 XMhp VSS hgp sp sp sg13_hv_pmos w=0.3u l=10u ng=1
 XMhn VSS hgn sn sn sg13_hv_pmos w=0.3u l=10u ng=1
 
 * gates of the hold-down to VB through GP and GN
 * Tied straight to the gate, the pmos would hang its gate capacitance, with Miller, between
-* the lv gate and drain. 50 kohm leaves the gate free to follow sp at f0 and loads each gate
-* with about 50 kohm, against the tank's 650 ohm.
+* the lv gate and drain. Behind 50 kohm its gate follows sp at f0, and GP and GN each see
+* about 50 kohm, against the tank's 650 ohm across both gates.
 XRhp GP hgp VSS rhigh w=0.5u l=17u
 XRhn GN hgn VSS rhigh w=0.5u l=17u
 

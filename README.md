@@ -104,6 +104,8 @@ The hv device is sized from its large-signal triode resistance, because at the c
 
 The kit's hv model adds its 35 ohm gate resistance once per instance. The cascode is therefore written as the 30 units of 100 um that the layout draws (`m=30`). As one 300-finger instance the cascode could not turn on within a cycle (11.6 dBm at typ with an ideal gate drive), and the first circuit, drawn as one instance too, had the same trap (`doc/failures/hv_gate_resistance.rst`).
 
+With EN low both devices of a stack are off, and the node between them floats up on leakage to about 1.17 V. The rising bias then kicked it to 1.203 V at fast_cold with the supplies at their maximum, over the lv device's 1.2 V. A 0.3 x 10 um hv pmos from each such node to VSS, its well on the node and its gate at VB through 50 kohm of `rhigh` from the cell's gate, sinks 40 to 155 nA while VB is low, in any supply order, and lets go once the bias runs. The peak is now 1.173 V at worst (slow_hot), and the current with EN low 0.60 uA at typ. `doc/enable.rst` has the figures, and the rows `enable_stress`, `off_current` and `off_current_hot` hold them.
+
 ### Interstage
 
 The cells' gates are resonated by `pa_tank`, a centre-tapped 5.4 nH differential inductor with Q = 8 at each cell, fed with VB at its centre tap through 30 ohm of `rppd`. With the cell's 0.44 pF coupling capacitors it forms a high-pass L-section, so the driver sees a nearly real load instead of the gates' capacitance. It is tuned on the drawn core's extraction so that the small-signal gain peaks at the band centre, 2.44 GHz, at typ. The kit has no inductor model, so `pa_tank` is an ideal inductor with its loss as a series resistance and an estimate of a real spiral's self-capacitance (40 fF from each end to VSS and 30 fF across each half, for a 3-turn TopMetal2 octagon about 315 um across; the basis is given beside it in `circuit/pa_tank.spice`).
