@@ -46,7 +46,7 @@ CONTROL_CHECK_VDD_PA = 1.2
 
 # Enable: the enable_stress row's supplies, and the runs of the two off-current rows
 ENABLE_SUPPLIES = "vdd_1.32_vdd_pa_1.65"
-OFF_CURRENT_RUNS = (("typ", f"typ_{ENABLE_SUPPLIES}"), ("fast_cold at 125 C", f"fast_cold_{ENABLE_SUPPLIES}_temp_125"))
+OFF_CURRENT_RUNS = (("typ", f"typ_{ENABLE_SUPPLIES}"), ("fast_cold at 125 C", f"fast_cold_temp_125_{ENABLE_SUPPLIES}"))
 
 # Rows in the order of the table, with their source and the symbol of the datasheet
 ROWS = [

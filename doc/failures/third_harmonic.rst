@@ -87,8 +87,43 @@ to 0.8 dB of network efficiency.
 Where it stands
 ---------------
 
-The row ``harmonics`` misses at fast_cold and 2.400 GHz by about 1.3 dB after three recorded
+The row ``harmonics`` misses at fast_cold and 2.400 GHz by 1.3 dB after three recorded
 attempts, and stays in ``signoff/pending`` with its best figure. Every other corner and the upper
 band edge meet it (figures below). A higher inductor Q does little at fast_cold, because there
 the detuning and not the loss sets the notch's depth. Meeting the row there without costing
 Psat at slow_hot would need a trap capacitor that does not follow the MIM corners.
+
+After the trap, from the sign-off run of commit 4120194 (``signoff run signoff/jabex.toml``), at
+each corner's own supplies:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - f0 (GHz)
+     - Pout (dBm)
+     - H2 (dBm)
+     - H3 (dBm)
+   * - typ
+     - 2.400 / 2.4835
+     - 18.83 / 18.69
+     - -46.7 / -46.9
+     - -36.2 / -35.7
+   * - slow_hot
+     - 2.400 / 2.4835
+     - 16.31 / 16.19
+     - -56.0 / -57.5
+     - -39.8 / -36.3
+   * - fast_cold
+     - 2.400 / 2.4835
+     - 20.15 / 19.86
+     - -42.4 / -42.1
+     - -28.7 / -33.0
+   * - slow_cold
+     - 2.400 / 2.4835
+     - 17.48 / 17.41
+     - -52.3 / -53.5
+     - -36.9 / -33.1
+
+The trap cost 0.15 dB of Psat at slow_hot and 2.400 GHz (16.46 to 16.31 dBm) and 0.22 dB at
+2.4835 GHz (16.41 to 16.19 dBm), and PAE there fell from 24.60 to 23.32 %.
