@@ -15,91 +15,19 @@ with start-up sets every operating point, and EN turns it off.
 
 Features:
 
-- 19.0 dBm saturated output and 34 % PAE at the typical corner, at least 16 dBm and 22 % at
+- 18.8 dBm saturated output and 33 % PAE at the typical corner, at least 16 dBm and 22 % at
   every corner
-- at least 16.4 dBm, 24.5 % PAE and 19.4 dB small-signal gain at every corner from 2.400 to
+- at least 16.2 dBm, 23.3 % PAE and 19.2 dB small-signal gain at every corner from 2.400 to
   2.4835 GHz, with H2 under -61 dBc
-- 21.5 dB small-signal gain at the typical corner, mu above 1 from 0.1 to 10 GHz at every corner
+- a third-harmonic trap at RFOUT: H2 and H3 at or under -33 dBm at every corner and band edge,
+  except H3 at fast_cold and 2.400 GHz (-28.7 dBm)
+- 21.6 dB small-signal gain at the typical corner, mu above 1 from 0.1 to 10 GHz at every corner
+- output power set by VDD_PA from 1.05 to 1.65 V (14.0 to 19.5 dBm at typ), and by the drive
+  under that
 - differential input, single-ended output, with the combiner as the balun
 - AC-coupled input and DC-blocked output
-- enable with bias settling in well under 2 us
-
-Ports
------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 12 68
-
-   * - Port
-     - Direction
-     - Description
-   * - RFIN_P, RFIN_N
-     - in
-     - RF input, 100 ohm differential, AC-coupled on chip
-   * - RFOUT
-     - out
-     - RF output, single-ended 50 ohm, DC-blocked
-   * - EN
-     - in
-     - Enable, CMOS level on VDD; low turns the bias and so the amplifier off
-   * - VDD
-     - supply
-     - Driver and bias supply
-   * - VDD_PA
-     - supply
-     - Drain supply, at the transformers' centre taps, and the cascode gates
-   * - VSS
-     - ground
-     - Common ground
-
-Operating conditions
---------------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
-
-   * - Condition
-     - Min
-     - Typ
-     - Max
-     - Unit
-   * - VDD
-     - 1.08
-     - 1.2
-     - 1.32
-     - V
-   * - VDD_PA
-     - 1.35
-     - 1.5
-     - 1.65
-     - V
-   * - Junction temperature
-     - -40
-     - 27
-     - 125
-     - C
-   * - Frequency
-     - 2.4
-     -
-     - 2.4835
-     - GHz
-   * - Source impedance, differential
-     -
-     - 100
-     -
-     - ohm
-   * - Load impedance
-     -
-     - 50
-     -
-     - ohm
-   * - Available input power for Psat
-     -
-     - 5
-     -
-     - dBm
+- enable with bias settling in well under 2 us, RF output settled 73 to 126 ns after EN, 0.6 uA
+  with EN low at typ
 
 Electrical characteristics
 --------------------------
@@ -117,9 +45,9 @@ netlist. Rows marked "model" come from the behavioural model described below.
 
 The generated tables and the curves of this datasheet are made by ``doc/datasheet.py``
 (``make datasheet``) from a plain ``signoff run`` of ``signoff/jabex.toml``, not from a release
-run. Its verdict is SIGNOFF OPEN, because one planted-fault entry (``swapped_secondary``) is
-listed in ``signoff/pending``. Its spec check passes, and only the 35 % PAE stretch goal is
-missed. The first line of each generated table and the footer of each plot name the run that
+run. Every row of the specification passes in it. The project's own row ``harmonics`` is missed at
+one point and listed in ``signoff/pending`` (see the band below), and so is one planted-fault
+entry (``swapped_secondary``). The 35 % PAE stretch goal is missed. The first line of each generated table and the footer of each plot name the run that
 made them.
 
 .. list-table::
@@ -173,8 +101,14 @@ sparam bench sweeps the gain from 2.3 to 2.6 GHz in 2.5 MHz steps. Psat and PAE 
 towards the upper edge, most at fast_cold.
 
 H2 is low, as expected of push-pull cells, whose even harmonics are in common mode at the drains.
-H3 is only about 29 dBc under the carrier at fast_cold (about -8.5 dBm), so a low-pass filter
-for the third harmonic will normally be needed on the board.
+H3 is filtered by a trap at RFOUT, a 1.07 pF MIM capacitor with a 0.443 nH inductor to VSS,
+series-resonant at 3 x 2.4417 GHz, which is also the shunt arm of the output match at f0. The
+inductor is taken to be a one-turn TopMetal2 loop with a Q of 16 at 7.3 GHz, outside the drawn
+core like the transformers. H2 and H3 stay at or under -30 dBm, the spurious limit of a 2.4 GHz
+transmitter above 1 GHz (ETSI EN 300 328), at every corner and band edge but one: at fast_cold
+and 2.400 GHz H3 is -28.7 dBm, because the fast corner's MIM capacitors, 10 % under typical,
+move the notch about 5 % above 3 x 2.400 GHz. A radio that must meet the limit there with margin
+needs about 2 dB of filtering at 7.2 GHz on the board.
 
 The even-mode bench kicks the drains of both cells in common mode under 5 dBm drive and compares
 the common-mode fundamental at the drains 10 ns after the kick with the one just after it. A small
@@ -251,20 +185,15 @@ the usual control is VDD_PA from the SoC's DC-DC converter, and the range below 
 1.35 V is the control range. It runs from 1.05 to 1.65 V at every corner. Output power under the
 lowest supply comes from the drive.
 
-The cascode gates and the VB replica in ``pa_bias`` both take VDD_PA. The replica's hv device
-(``XMvbh``) holds its source, the drain of the lv replica ``XMvbl``, one gate-source voltage
-under VDD_PA, and that voltage is 0.89 V at slow_hot with the replica's 290 uA. As VDD_PA falls,
-``XMvbl`` goes into triode and VB must rise to carry the current that ``XMpvb`` still forces. At
-1.00 V and slow_hot, ``XMvbl`` is left with 0.11 V and VB is 11 % over its value at 1.5 V. The
-cells' common-source devices follow, because the replica copies the whole stack. Below about
-0.9 V ``XMpvb`` leaves saturation as well, and VB rises towards 1 V. The lv gate's peak under
-drive rises with VB, from 1.01 to 1.11 V at the corners' own supplies to 1.12 to 1.15 V at
-1.05 V, so the 1.2 V rating of the thin oxide would be the next limit. The bottom of the range is
-the lowest supply at which VB stays within 10 % of its value at 1.5 V at every corner, 1.01 V at
-slow_hot, rounded up to 1.05 V. It is set once, as ``vdd_pa_low`` in ``bench/bias.sp``, which the
-bias bench, the model and this datasheet read.
+The cascode gates and the VB replica in ``pa_bias`` both take VDD_PA, so the replica follows the
+cells' stacks as the supply falls. Near 1 V the replica's lv device is pushed towards triode, and
+VB must rise to carry the replica's current. The cells' common-source devices follow VB, so their
+current rises as well, and the lv gates swing from a higher point. The bottom of the range is the
+lowest supply at which VB stays within 10 % of its value at 1.5 V at every corner. That is
+1.01 V at slow_hot, and the range stops at 1.05 V. It is set once, as ``vdd_pa_low`` in
+``bench/bias.sp``, which the bias bench, the model and this datasheet read.
 
-.. list-table:: The control range at each corner, own VDD and temperature, 5 dBm available drive
+.. list-table:: The control range at each corner, own VDD and temperature, 5 dBm available drive at 2.400 GHz
    :header-rows: 1
 
    * - Corner
@@ -273,46 +202,51 @@ bias bench, the model and this datasheet read.
      - VDD_PA at which VB is 10 % off
      - Psat at 1.05 V
      - PAE at 1.05 V
-     - lv gate peak at 1.05 V
+     - VB plus gate swing at 1.05 V
    * - typ
      - 0.596 V
      - 0.621 V (+4.2 %)
      - 0.92 V
-     - 14.1 dBm
-     - 21.7 %
-     - 1.14 V
+     - 14.02 dBm
+     - 21.4 %
+     - 1.12 V
    * - slow_hot
      - 0.633 V
      - 0.678 V (+7.1 %)
      - 1.01 V
-     - 11.3 dBm
-     - 12.0 %
-     - 1.12 V
+     - 11.20 dBm
+     - 11.6 %
+     - 1.10 V
    * - fast_cold
      - 0.564 V
      - 0.581 V (+2.9 %)
      - 0.84 V
-     - 15.6 dBm
-     - 27.5 %
-     - 1.15 V
+     - 15.52 dBm
+     - 27.3 %
+     - 1.14 V
    * - slow_cold
      - 0.643 V
      - 0.666 V (+3.6 %)
      - 0.93 V
-     - 11.8 dBm
-     - 14.8 %
-     - 1.15 V
+     - 11.71 dBm
+     - 14.5 %
+     - 1.14 V
 
-The supply at which VB is 10 % off comes from a 10 mV ``.dc`` sweep of VDD_PA on the bias bench,
-and the figures at 1.05 V from the psat deck at that supply. Note that the output at the bottom
-of the range depends on the corner far more than at 1.5 V (4.3 dB from slow_hot to fast_cold),
-because the hv device's gate drive there is small and follows its threshold.
+VB at 1.5 and 1.05 V comes from the bias bench of the sign-off run that the generated tables
+name (the ``pc_bias`` row). The supply at which VB is 10 % off comes from the same bench run in
+10 mV steps of VDD_PA (``signoff sim signoff/jabex.toml bias --corner CORNER --at vdd_pa=...``, at
+commits eecb0a6 for slow_hot and c8bd210 for the others), and the figures at 1.05 V from the psat
+deck at that supply (``signoff sim signoff/jabex.toml psat --corner CORNER --at f0=2.4e9 --at
+vdd=VDD --at vdd_pa=1.05``, at commit c8bd210). The last column, VB plus the fundamental of the
+gate swing, estimates the lv gate's peak under drive, under the thin oxide's 1.2 V. Note that
+the output at the bottom of the range depends on the corner far more than at 1.5 V (4.3 dB from
+slow_hot to fast_cold), because the hv device's gate drive there is small and follows its
+threshold.
 
-The bias bench also finds VB at 1.5 V and at the lowest control supply, and the ``pc_bias`` row
-bounds the change at 10 % at every corner. The model repeats its block runs at 1.05, 1.2, 1.35,
-1.5 and 1.65 V at typ and slow_hot, each at the corner's own temperature, and at typ it runs the
-whole-circuit psat deck at 1.05 and 1.2 V. The ``pc_agreement`` row holds the model within 0.5 dB
-of those two points, and ``pc_pae`` holds the PAE at 1.2 V and typ at 20 % or more.
+The model repeats its block runs at 1.05, 1.2, 1.35, 1.5 and 1.65 V at typ and slow_hot, each at
+the corner's own temperature, and at typ it runs the whole-circuit psat deck at 1.05 and 1.2 V.
+The ``pc_agreement`` row holds the model within 0.5 dB of those two points, and ``pc_pae`` holds
+the PAE at 1.2 V and typ at 20 % or more.
 
 .. figure:: datasheet_power_control.png
 
@@ -327,6 +261,31 @@ model's curves. The drive staircase starts at -15 dBm, so a level that needs les
 extrapolated with the gain at -15 dBm, as the table says.
 
 .. include:: datasheet_power_control.rst
+
+Enable
+------
+
+EN is a CMOS input on VDD. With EN low the bias pulls VB, VBN and VBIN to VSS, so the driver and
+both devices of each cascode stack are off. The node between the devices of a stack (the lv
+device's drain) would then float up on leakage to about 1.17 V at the top of both supplies, and
+the rising bias would kick it past the lv device's 1.2 V at turn-on. Each such node has a
+0.3 x 10 um hv pmos to VSS whose gate follows VB through 50 kohm. It sinks 40 to 155 nA while VB is
+low and lets go once the bias runs. It draws its current from the node itself, so it needs
+neither VDD nor EN and holds in any order of the supplies.
+
+The enable bench drives 5 dBm with EN low, raises EN at 10 ns and runs to 260 ns. It also brings
+VDD and EN up together from 0 V with VDD_PA already up, over 1 us and over 10 ns. Turn-on is the
+time from the EN edge until the output's fundamental, period by period, stays within 0.2 dB of
+its final value. The gain with EN low is the isolation from the input to RFOUT at 2.400 GHz, and
+the lv drain columns give the node's highest value with EN low and over all three records.
+
+.. include:: datasheet_enable.rst
+
+The rows bound the current with EN low at typ and at fast process and 125 C. At the other
+corners, with the supplies at their maximum, it is 2.005 uA at slow_hot, 0.593 uA at fast_cold
+and 0.171 uA at slow_cold (``signoff sim signoff/jabex.toml off_current --corner CORNER --at
+vdd=1.32 --at vdd_pa=1.65`` at commit c8bd210). The four sinks take about 0.44 uA of the 0.60 uA
+at typ.
 
 Layout
 ------

@@ -6,41 +6,46 @@ Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm i
 
 | Row | Limit | Worst figure | Where | From | Status |
 |---|---|---|---|---|---|
-| function_typ | Psat at least 16 dBm, typical | 18.96 dBm | typ | extraction | met |
-| psat | Psat at least 16 dBm | 16.46 dBm | slow_hot | extraction | met |
-| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.91 dBm | typ, sample 7 | extraction | met |
-| pae | PAE at least 22 % | 25.52 % | slow_hot | extraction | met |
-| pae_stretch | PAE at least 35 %, typical (stretch) | 33.69 % | typ | extraction | missed, gates nothing |
-| gain | small-signal gain at least 15 dB | 19.72 dB | slow_hot | extraction | met |
-| gain_p1db | gain at 1 dB compression at least 10 dB | 18.55 dB | slow_hot | model | met |
-| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 0.93 dB | typ | model | met |
-| pdc | DC power at most 400 mW, typical | 277.45 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
-| stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0133 | slow_hot, at 10 GHz | extraction | met |
-| bias_settle | bias within 5 % 2 us after EN | 0.00013 % | slow_cold | extraction | met |
-| model_agreement | model against transistors within 0.5 dB | 0.122 dB | slow_cold | model | met |
+| function_typ | Psat at least 16 dBm, typical | 18.83 dBm | typ | extraction | met |
+| psat | Psat at least 16 dBm | 16.31 dBm | slow_hot | extraction | met |
+| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.76 dBm | typ, sample 3 | extraction | met |
+| pae | PAE at least 22 % | 24.73 % | slow_hot | extraction | met |
+| pae_stretch | PAE at least 35 %, typical (stretch) | 33.25 % | typ | extraction | missed, gates nothing |
+| gain | small-signal gain at least 15 dB | 19.66 dB | slow_hot | extraction | met |
+| gain_p1db | gain at 1 dB compression at least 10 dB | 18.47 dB | slow_hot | model | met |
+| psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 0.90 dB | typ | model | met |
+| pdc | DC power at most 400 mW, typical | 272.01 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
+| stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0233 | slow_hot, at 0.1 GHz | extraction | met |
+| bias_settle | bias within 5 % 2 us after EN | 0.00011 % | slow_cold | extraction | met |
+| model_agreement | model against transistors within 0.5 dB | 0.127 dB | slow_cold | model | met |
 | core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
 
-The project adds rows of its own, all met:
+The project adds rows of its own:
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| bias_running | VB in the running operating point at least 0.3 V | 0.563 V | fast_cold |
-| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 25.52 % | VDD 1.08 V, VDD_PA 1.35 V |
-| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.016 V | fast_cold |
-| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.470 V | fast_cold |
-| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 3.08 % | typ, sample 8 |
-| psat_band | Psat at least 16 dBm at 2.400, 2.4417 and 2.4835 GHz | 16.41 dBm | slow_hot, 2.4835 GHz |
-| pae_band | PAE at least 22 % at 2.400, 2.4417 and 2.4835 GHz | 24.60 % | slow_hot, 2.4835 GHz |
-| h2_band | second harmonic at RFOUT at most -40 dBc at 2.400, 2.4417 and 2.4835 GHz | -61.23 dBc | fast_cold, 2.4835 GHz |
-| gain_band | least small-signal gain from 2.400 to 2.4835 GHz at least 15 dB | 19.47 dB | slow_hot, 2.4835 GHz |
-| even_mode | drains' common mode 10 ns after a kick at most 0.1 of its value just after it, 2.400 and 2.4835 GHz | 0.0036 | fast_cold, 2.400 GHz |
-| ruggedness_lv | lv peak under a 3:1 load at eight phases at most 1.2 V, fast_cold, supplies at their maximum, 2.400, 2.4417 and 2.4835 GHz | 1.104 V | 2.400 GHz, 315 degrees |
-| ruggedness_hv | hv peak under the same loads at most 3.3 V | 3.047 V | 2.400 GHz, 90 degrees |
-| ruggedness_spur | largest line at RFOUT that is not a harmonic, under the same loads, at most -60 dBc | -74.6 dBc | 2.400 GHz, 45 degrees |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| bias_running | VB in the running operating point at least 0.3 V | 0.563 V | fast_cold | met |
+| pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 24.73 % | VDD 1.08 V, VDD_PA 1.35 V | met |
+| lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.040 V | fast_cold | met |
+| hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.612 V | fast_cold | met |
+| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 2.16 % | typ, sample 10 | met |
+| psat_band | Psat at least 16 dBm at 2.400, 2.4417 and 2.4835 GHz | 16.19 dBm | slow_hot, 2.4835 GHz | met |
+| pae_band | PAE at least 22 % at 2.400, 2.4417 and 2.4835 GHz | 23.32 % | slow_hot, 2.4835 GHz | met |
+| h2_band | second harmonic at RFOUT at most -40 dBc at 2.400, 2.4417 and 2.4835 GHz | -61.96 dBc | fast_cold, 2.4835 GHz | met |
+| harmonics | H2 and H3 at RFOUT at most -30 dBm at 2.400 and 2.4835 GHz | -28.70 dBm (H3) | fast_cold, 2.400 GHz | missed after three recorded attempts, in `signoff/pending` |
+| gain_band | least small-signal gain from 2.400 to 2.4835 GHz at least 15 dB | 19.23 dB | slow_hot, 2.4835 GHz | met |
+| even_mode | drains' common mode 10 ns after a kick at most 0.1 of its value just after it, 2.400 and 2.4835 GHz | 0.0069 | fast_cold, 2.400 GHz | met |
+| ruggedness_lv | lv peak under a 3:1 load at eight phases at most 1.2 V, fast_cold, supplies at their maximum, 2.400, 2.4417 and 2.4835 GHz | 1.122 V | 2.400 GHz, 315 degrees | met |
+| ruggedness_hv | hv peak under the same loads at most 3.3 V | 3.238 V | 2.400 GHz, 90 degrees | met |
+| ruggedness_spur | largest line at RFOUT that is not a harmonic, under the same loads, at most -60 dBc | -73.8 dBc | 2.400 GHz, 45 degrees | met |
+| pc_bias | VB at the lowest control supply (VDD_PA 1.05 V) within 10 % of its value at 1.5 V | 7.12 % | slow_hot | met |
+| pc_agreement | model against transistors within 0.5 dB at VDD_PA 1.05 and 1.2 V, typical | 0.080 dB | typ | met |
+| pc_pae | PAE at least 20 % at VDD_PA 1.2 V, typical | 28.57 % | typ | met |
+| enable_stress | lv drain-source voltage at most 1.2 V with EN low, through EN rising under drive, and with VDD_PA up before VDD, supplies at their maximum | 1.173 V | slow_hot | met |
+| off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.601 uA | typ | met |
+| off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification and of the project is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. The stretch row pae_stretch (33.69 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit d8b89ab, which ended SIGNOFF OPEN: every row passed, and of the four planted-fault entries three were caught and one, `swapped_secondary` on the model's gain_p1db, is listed in `signoff/pending` (see the planted faults below). The drawn cells did not change in that commit, and `signoff/pa_core.toml` signed off in the clean-clone CI run below. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
-
-`.ci/run` on a clean clone of commit 1000861 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 6 minutes 33 seconds on 8 cores: 143 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the one listed fault entry, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The band, even-mode and ruggedness rows add 44 transient runs to CI. The earlier clean-clone run, of commit 173664b, took 16 minutes 32 seconds; why this one is shorter was not looked into.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit 4120194, which ended SIGNOFF FAIL only because the planted fault `cout_decade` could no longer be applied: its patch still named the series capacitor's old size. The patch was brought up to date in the next commit and the clean-clone CI run below ran every fault. CI_SENTENCE `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
@@ -61,23 +66,23 @@ The schematic now comes within 0.9 dB of the extraction's gain and 0.04 dB of it
 
 | Quantity | Budget, typ | Measured, typ | Budget, slow_hot | Measured, slow_hot |
 |---|---|---|---|---|
-| Output power at 5 dBm drive | 18 dBm | 18.96 dBm | 16.5 dBm | 16.46 dBm |
-| Network efficiency, primaries to load | 64 % | 64.2 % | 64 % | 64.7 % |
-| Load at each primary, differential | 50 to 55 ohm | 65.8 ohm | 50 to 55 ohm | 62.4 ohm |
-| Drain swing, peak per side | 1.15 V | 1.43 V | 0.95 V | 1.04 V |
+| Output power at 5 dBm drive | 18 dBm | 18.83 dBm | 16.5 dBm | 16.31 dBm |
+| Network efficiency, primaries to load | 64 % | 62.1 % | 64 % | 62.2 % |
+| Load at each primary, differential | 50 to 55 ohm | 69.5 ohm | 50 to 55 ohm | 64.0 ohm |
+| Drain swing, peak per side | 1.15 V | 1.47 V | 0.95 V | 1.05 V |
 | Gate swing, peak per side | 0.55 V | 0.47 V | 0.55 V | 0.41 V |
-| Knee, drain voltage at the current peak | | 0.19 V | 0.35 V | 0.38 V |
+| Knee, drain voltage at the current peak | | 0.18 V | 0.35 V | 0.36 V |
 | Quiescent current per common-source device | 5 to 8 mA | 14.5 mA | 5 to 8 mA | 17.3 mA |
 | Strap resistance per side, drain and source | 0.3 ohm | 0.21 ohm | 0.4 ohm | 0.28 ohm |
-| Drain DC power (VDD_PA), with the node loss | 210 mW | 205 mW | 166 mW | 146 mW |
-| Driver and bias DC power (VDD) | 19 mW | 19.1 mW | 17 mW | 14.8 mW |
-| Total DC power | 229 mW | 224 mW | 183 mW | 161 mW |
-| PAE at Psat | 25.5 % | 33.7 % | 22.7 % | 25.5 % |
-| Small-signal gain | 20 dB | 21.5 dB | 17 dB | 19.7 dB |
-| Least mu, 0.1 to 10 GHz | 1.05 | 1.016 | 1.05 | 1.013 |
+| Drain DC power (VDD_PA), with the node loss | 210 mW | 201 mW | 166 mW | 145 mW |
+| Driver and bias DC power (VDD) | 19 mW | 19.0 mW | 17 mW | 14.8 mW |
+| Total DC power | 229 mW | 220 mW | 183 mW | 160 mW |
+| PAE at Psat | 25.5 % | 33.3 % | 22.7 % | 24.7 % |
+| Small-signal gain | 20 dB | 21.6 dB | 17 dB | 19.7 dB |
+| Least mu, 0.1 to 10 GHz | 1.05 | 1.026 | 1.05 | 1.023 |
 | Bias error 2 us after EN | under 1 % | 0.00005 % | under 1 % | 0.00006 % |
 
-Everything but the network comes from the psat, sparam and bias runs of the results above (the quiescent current is `iq_vdd_pa_ma` over the four devices). The network figures come from the network bench at typ and slow_hot (`signoff sim signoff/jabex.toml network --corner typ,slow_hot`), and the strap figures from `make layout`. The load was raised from the budget's 52 ohm after two recorded attempts (see the combiner below). The gates swing less than the budget's 0.55 V, because the drawn core's gates are heavier than the plan assumed (see the interstage), so the stage runs in a deeper class AB than budgeted: 14.5 mA per device at typ. At slow_hot the stage is then close to its knee, 0.03 V over the budget, and Psat is 0.04 dB under the budget's 16.5 dBm. The sizing tables give 3.7 ohm of hv and 1.6 ohm of lv there, and the straps add 0.28 ohm, against the budget's 4.5 ohm for the whole stack. The least mu sits at 10 GHz, the top of the sweep, at every corner.
+Everything but the network comes from the psat, sparam and bias runs of the results above (the quiescent current is `iq_vdd_pa_ma` over the four devices). The network figures come from the network bench at typ and slow_hot (`signoff sim signoff/jabex.toml network --corner typ,slow_hot`), and the strap figures from `make layout`. The load was raised from the budget's 52 ohm after two recorded attempts (see the combiner below). The gates swing less than the budget's 0.55 V, because the drawn core's gates are heavier than the plan assumed (see the interstage), so the stage runs in a deeper class AB than budgeted: 14.5 mA per device at typ. At slow_hot the stage is then close to its knee, 0.01 V over the budget, and Psat is 0.19 dB under the budget's 16.5 dBm, most of it the harmonic trap's cost (see the combiner). The sizing tables give 3.7 ohm of hv and 1.6 ohm of lv there, and the straps add 0.28 ohm, against the budget's 4.5 ohm for the whole stack. The least mu sits at 0.1 GHz, the bottom of the sweep, at every corner. Before the harmonic trap it sat at 10 GHz and was 1.013 at slow_hot.
 
 ## Design
 
@@ -100,7 +105,7 @@ Everything here is transistor level on the kit's devices. The transformers and t
 
 Each cell is a cascode push-pull pair in class AB. The common-source devices are `sg13_lv_nmos`, 0.6 mm per side (120 fingers of 5 um), and the common-gate devices are `sg13_hv_nmos`, 3 mm per side, whose shared gate sits at VDD_PA behind 5 kohm of `rhigh` and 101 pF of `cap_cmim`. Each common-source device idles at about 14.5 mA at typ (58 mA on VDD_PA for all four), about a sixth of its peak. The first drawn core idled at 9 mA. On the drawn core's extraction the gates swing less (see the interstage), and at slow_hot the stage is then partly current-limited, so the deeper class AB buys back Psat there. In scratch runs at slow_hot, going from 14 to 24 core currents in the bias raised Psat by about 0.6 dB, and PAE at Psat by about 0.9 point.
 
-The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.19 V at typ and 0.38 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
+The hv device is sized from its large-signal triode resistance, because at the current peak it has about 1.2 V of gate drive and only 0.2 to 0.3 V across it. `make gmid` gives Ron*W = 11110 ohm um there at slow_hot, 3.7 ohm for 3 mm, and the lv device adds 1.6 ohm. The psat bench measures the knee (the drain voltage at the gate peak, where the current peaks) at 0.18 V at typ and 0.36 V at slow_hot. Wider hv devices cost charge at the node between the devices: it rises to VDD_PA less a threshold whenever the lv device turns off and is emptied again every cycle, 2.4 pC per side at slow_hot for 3 mm (7.8 mW, also from `make gmid`).
 
 The kit's hv model adds its 35 ohm gate resistance once per instance. The cascode is therefore written as the 30 units of 100 um that the layout draws (`m=30`). As one 300-finger instance the cascode could not turn on within a cycle (11.6 dBm at typ with an ideal gate drive), and the first circuit, drawn as one instance too, had the same trap (`doc/failures/hv_gate_resistance.rst`).
 
@@ -114,17 +119,19 @@ The interstage is a departure from a purely resistive path between the driver an
 
 ### Combiner
 
-Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.95 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.95 pF series capacitor with a 0.80 pF shunt capacitor at RFOUT sets the load: 65.8 ohm differential at each primary at typ, 62.4 ohm with the wcs capacitors and 69.7 ohm with bcs (`make network`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
+Each transformer has 1.6 nH windings with k = 0.6 and Q = 8, fixed at every corner. A 1.49 pF `cap_cmim` from each drain to VSS, with the cell's own 2 pF, tunes the primary, and a 1.86 pF series capacitor with the harmonic trap at RFOUT, which looks like 1.2 pF at f0, sets the load: 69.5 ohm differential at each primary at typ and 64.0 ohm at slow_hot with the wcs capacitors (`signoff sim signoff/jabex.toml network --corner typ,slow_hot`). The plan's 50 to 55 ohm left the partly current-limited stage short of PAE at slow_hot in two recorded attempts (`doc/failures/pae_slow_hot_1.rst`, `pae_slow_hot_2.rst`), so the load is about 64 ohm.
 
 Two 50 ohm `rppd` resistors join each drain to its twin in the other cell (P1P to P2P, P1N to P2N). They isolate the cells as the resistor of a Wilkinson combiner does. Balanced cells put no current through them, at the fundamental or any even harmonic, so they cost nothing in the wanted mode, but they damp any difference between the two cells, which the series secondaries do not load. On the drawn core's extraction, without them, the mismatch samples at typ parted: the drains' common mode grew to about 1.2 V at 2.4 GHz in antiphase between the cells, and the cells' differential swings fell, so eight of the ten samples lost 1.4 to 2.8 dB of Psat and two did not settle within the 30 ns run. With them the samples settle within 0.1 dB of the nominal Psat, and the psat bench prints the power they take (`isolation_mw`). The common mode that both cells share is not damped by them, and the next section covers it.
 
-The network bench measures 64.2 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Of the 1.9 points between them, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, takes about 0.8 (1.2 % of the output power). The capacitors' series resistance takes about 0.3 (the same windings tuned for their optimum of 52 ohm reached 65.8 % without the loss resistor), and loading them lighter than that optimum takes the rest.
+The network bench measures 62.1 % from the primaries to the load at typ. The limit for a 1:1 transformer pair with the secondary's reactance tuned out is x/(1+sqrt(1+x))^2 with x = k^2 Q^2 = 23.0, or 66.1 %. Before the harmonic trap the network reached 64.2 %. Of the 1.9 points between that and the limit, the 4 kohm `rppd` at RFOUT, which keeps mu defined at 0.1 GHz, took about 0.8 (1.2 % of the output power), the capacitors' series resistance about 0.3 (the same windings tuned for their optimum of 52 ohm reached 65.8 % without the loss resistor), and loading them lighter than that optimum the rest. The trap takes another 2.1 points: its own loss at f0 and the higher Q of the output L-section with the larger shunt capacitance.
+
+The trap is a 1.07 pF `cap_cmim` in series with a 0.443 nH inductor from RFOUT to VSS, resonant at 3 x 2.4417 GHz. Its inductor is written like the windings, an ideal L with its loss as a series R, taken as one octagonal turn of TopMetal2 with a Q of 16 at 7.33 GHz (the basis is beside it in `circuit/pa_xfmr.spice`). At 3f0 the network drives RFOUT from the secondaries' leakage inductance, about 9 + j72 ohm, and the trap's few ohms against it set the depth. The MIM corners move the notch by about 5 % either way, and at a given error the trap's reactance scales with its inductance, so a larger capacitor and a smaller inductor than the 0.71 pF that would keep the old shunt capacitance keep the notch deeper where it is detuned. The primary and series capacitors were retuned for the load at slow_hot and 2.4835 GHz, the tightest point for Psat. H3 at RFOUT is now -36.2 dBm at typ and 2.400 GHz, and -28.7 dBm at fast_cold and 2.400 GHz, where the bcs capacitors detune the notch most and the stage gives the most power. That one point misses the project's -30 dBm row after three recorded attempts (`doc/failures/third_harmonic.rst`). A second trap at each drain met it, but took a further 0.3 dB of Psat at slow_hot (15.89 dBm at 2.4835 GHz) and failed psat_band, because the drains lose the third-harmonic voltage that flattens their waveform. The trap costs 0.15 to 0.22 dB of Psat at slow_hot.
 
 ### The band and the even mode
 
-Every power, efficiency and harmonic row is also held at 2.400, 2.4417 and 2.4835 GHz, the gain over the whole band, and the small-signal gain peaks inside the band at every corner (2.41 GHz at slow_hot to 2.46 GHz at fast_cold). Across the band Psat moves by at most 0.24 dB at any corner, and the worst figures sit at slow_hot at the upper edge: 16.41 dBm and 24.6 % PAE. The second harmonic at RFOUT is -61 dBc or lower everywhere. The third is not filtered yet: -28.8 dBc (-8.5 dBm) at fast_cold and 2.400 GHz, -29.8 dBc at typ and -34.5 dBc at slow_hot.
+Every power, efficiency and harmonic row is also held at 2.400, 2.4417 and 2.4835 GHz, the gain over the whole band, and the small-signal gain peaks inside the band at every corner (2.41 GHz at slow_hot to 2.46 GHz at fast_cold). Across the band Psat moves by at most 0.29 dB at any corner, and the worst figures sit at slow_hot at the upper edge: 16.19 dBm and 23.3 % PAE. The second harmonic at RFOUT is -61 dBc or lower everywhere (-42 dBm at most), and the third is at most -33 dBm except at fast_cold and 2.400 GHz (see the combiner).
 
-In common mode, both drains of a cell moving together, the series secondaries carry no current, so the load does not damp it. Each drain then sees half of its primary with about 3 pF to VSS (the tuning capacitor and the cascode's drain), a resonance near 3.1 GHz, and the gates see half of `pa_tank`. The switching devices pump such a mode at f0 from their 2f0 modulation, and where the pumping beats the damping the two halves of each cell part. On the first drawn core (9 nH tank) this happened at the upper band edge into 50 ohm, and on the retuned core under a 3:1 load at 2.4835 GHz and fast_cold, where the drains' common mode grew to 0.44 V within 30 ns. A 30 ohm `rppd` between each tank's centre tap and VB now damps the gates' common mode. No differential or DC current crosses it, so it moves neither gain nor bias, and the two take at most 0.05 mW at Psat (`centre_tap_mw`, fast_cold), and the drains keep their small, reactive common-mode impedance at 2f0 (0.64 - j15.3 ohm at slow_hot), which shapes the drain waveform. `doc/failures/even_mode.rst` has the record.
+In common mode, both drains of a cell moving together, the series secondaries carry no current, so the load does not damp it. Each drain then sees half of its primary with about 3 pF to VSS (the tuning capacitor and the cascode's drain), a resonance near 3.1 GHz, and the gates see half of `pa_tank`. The switching devices pump such a mode at f0 from their 2f0 modulation, and where the pumping beats the damping the two halves of each cell part. On the first drawn core (9 nH tank) this happened at the upper band edge into 50 ohm, and on the retuned core under a 3:1 load at 2.4835 GHz and fast_cold, where the drains' common mode grew to 0.44 V within 30 ns. A 30 ohm `rppd` between each tank's centre tap and VB now damps the gates' common mode. No differential or DC current crosses it, so it moves neither gain nor bias, and the two take at most 0.05 mW at Psat (`centre_tap_mw`, fast_cold), and the drains keep their small, reactive common-mode impedance at 2f0 (1.05 - j20.0 ohm at slow_hot), which shapes the drain waveform. `doc/failures/even_mode.rst` has the record.
 
 Because a slowly growing even mode can sit under any amplitude limit for tens of ns, the `even_mode` bench kicks the drains' common mode under drive and measures what is left of it 10 ns later: at most 0.0036 of the kick at both band edges and every corner, where the circuits of the first drawn core read 0.69 at 2.4835 GHz. The `ruggedness` bench loads RFOUT with a 3:1 mismatch (reflection 0.5) at eight phases and the three band frequencies at fast_cold with both supplies at their maximum. The lv device then peaks at 1.104 V, the hv device at 3.047 V, the output lies between 16.5 and 21.5 dBm, and no line other than a harmonic rises above -74.6 dBc. The load is built in the bench from ideal R, L and C.
 
@@ -133,6 +140,10 @@ The two halves of each centre-tapped winding are modelled as uncoupled. `pa_xfmr
 ### Bias
 
 A constant-gm core with an `rppd` resistor and a start-up sets the reference current. VB comes from a 1/60 replica of one side of a cell, an lv finger pair under an hv unit with its gate at VDD_PA, fed with 24 core currents and with the lv gate tied to the top of the stack. The quiescent point that it sets is then one that the cascode can carry, and it fits under VDD at slow_cold. VBN sets the driver tail as Vgs/R from a string of `rppd` of the driver load's width, so the load's DC drop holds over the corners, and VBIN is one diode-connected finger of the input pair. EN low pulls every output to VSS.
+
+### Power control
+
+A radio sets its output power per packet, and for a saturated stage the usual control is the drain supply from the SoC's DC-DC converter. VDD_PA feeds the cascode gates and the VB replica in `pa_bias` as well as the drains, so the replica follows the stack as the supply falls, until its lv device is pushed towards triode and VB must rise to carry the replica's current. The control range runs from 1.05 V, the lowest supply at which VB stays within 10 % of its value at 1.5 V at every corner, to 1.65 V. VB is 10 % off at 1.01 V at slow_hot, 0.92 V at typ, 0.93 V at slow_cold and 0.84 V at fast_cold (bias runs in 10 mV steps, `signoff sim signoff/jabex.toml bias --corner C --at vdd_pa=...` at commits eecb0a6 and c8bd210). Over the range Psat at typ runs from 14.0 to 19.5 dBm, and lower power comes from the drive. The floor is set once, as `vdd_pa_low` in `bench/bias.sp`, which the bias bench, the model and the datasheet read. The rows `pc_bias`, `pc_agreement` and `pc_pae` hold VB at the floor, the model against the transistors at 1.05 and 1.2 V, and the PAE at 1.2 V (28.6 % at typ). The datasheet gives the curve of Psat and PAE against VDD_PA at typ and slow_hot, and the supply or drive for 0, 5, 10 and 15 dBm.
 
 ### Drawn core
 
@@ -166,19 +177,19 @@ The merged netlist gives Magic's single fingers their own gate resistance. The k
 
 The behavioural model (`model/`, run by the command bench `bench/model.py`) splits the amplifier at the transformer primaries, because the driver and the interstage shape the gate waveform, and a cell block driven by a pure sine would miss their harmonics. The driver and both cells are one nonlinear block. At each corner it is simulated with a staircase of ten drive levels from -15 to 8 dBm available (20 dB under to 3 dB over the Psat drive), each held for 7 periods and measured over its last 2, and it works into the network itself, so the drains see the network's impedance at the fundamental and every harmonic. The model takes from it the fundamental of each drain voltage against the source (AM-AM and AM-PM at the primaries) and the DC power of both supplies. The network is a linear multi-port from its own ac run, one drain driven at a time with the load in place, and carries the drain voltages to the load (`model/network.py`). `model/amplifier.py` cascades the two, fits each curve against drive with a shape-preserving cubic, and finds the 1 dB compression point where the gain first falls 1 dB under its value at -15 dBm. The noise floor is the `.noise` estimate at RFOUT.
 
-The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row and at VDD_PA 1.35 and 1.65 V for the datasheet. The staircase reads 0.08 to 0.12 dB under the 30 ns psat deck, because each level has 7 periods to settle. The model takes about 3 minutes of CPU per corner with its psat deck, and about 10 at typ with the four extra conditions, which it runs three at a time (`signoff sim` at typ and slow_hot).
+The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row, and at VDD_PA 1.05, 1.2, 1.35 and 1.65 V for the supply curves, as it does at slow_hot, and at typ it also runs the psat deck at 1.05 and 1.2 V for `pc_agreement`. The staircase reads 0.08 to 0.12 dB under the 30 ns psat deck, because each level has 7 periods to settle. It runs its simulations three at a time. With the extra conditions at typ and slow_hot it is the longest bench of the sign-off: under the planted faults, the model at the four corners took about 7 minutes of the run's time.
 
 | Figure (model) | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| Gain at -15 dBm drive | 21.42 dB | 19.55 dB | 22.75 dB | 19.83 dB |
-| Input power at 1 dB compression | -4.64 dBm | -6.43 dBm | -4.59 dBm | -3.11 dBm |
-| Output power at 1 dB compression | 15.78 dBm | 12.11 dBm | 17.16 dBm | 15.72 dBm |
-| Psat, model / transistors | 18.86 / 18.96 dBm | 16.36 / 16.46 dBm | 20.22 / 20.31 dBm | 17.53 / 17.65 dBm |
-| AM-PM at 5 dBm against -15 dBm | 1.3 deg | 13.0 deg | -17.6 deg | 20.6 deg |
-| Network efficiency at 5 dBm drive | 64.2 % | 64.7 % | 63.6 % | 64.7 % |
-| Output noise, small signal | -145.2 dBm/Hz | -145.5 dBm/Hz | -145.1 dBm/Hz | -148.5 dBm/Hz |
+| Gain at -15 dBm drive | 21.47 dB | 19.47 dB | 22.78 dB | 19.78 dB |
+| Input power at 1 dB compression | -4.74 dBm | -6.51 dBm | -4.43 dBm | -3.27 dBm |
+| Output power at 1 dB compression | 15.73 dBm | 11.96 dBm | 17.35 dBm | 15.51 dBm |
+| Psat, model / transistors | 18.73 / 18.83 dBm | 16.21 / 16.31 dBm | 20.07 / 20.15 dBm | 17.35 / 17.48 dBm |
+| AM-PM at 5 dBm against -15 dBm | -1.3 deg | 12.3 deg | -22.4 deg | 19.8 deg |
+| Network efficiency at 5 dBm drive | 62.1 % | 62.2 % | 61.6 % | 62.1 % |
+| Output noise, small signal | -145.1 dBm/Hz | -145.6 dBm/Hz | -145.0 dBm/Hz | -148.5 dBm/Hz |
 
-At typ the model's Psat is 19.15, 18.86 and 18.21 dBm at -40, 27 and 125 C, a spread of 0.93 dB, and 17.86, 18.86 and 19.60 dBm at VDD_PA of 1.35, 1.5 and 1.65 V. The datasheet plots these curves. All of these come from the run of the results above.
+At typ the model's Psat is 19.00, 18.73 and 18.10 dBm at -40, 27 and 125 C, a spread of 0.90 dB, and 13.95, 16.31, 17.73, 18.73 and 19.47 dBm at VDD_PA of 1.05, 1.2, 1.35, 1.5 and 1.65 V. At slow_hot and 125 C it is 11.14, 14.42, 16.21, 17.29 and 17.99 dBm at the same supplies. At typ the psat deck gives 14.02 dBm at 1.05 V and 16.39 dBm at 1.2 V, 0.07 and 0.08 dB over the model. The datasheet plots these curves. All of these come from the run of the results above.
 
 ### Planted faults
 
@@ -224,9 +235,9 @@ Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitanc
 |---|---|
 | `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
 | `layout/` | The layout script, its pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
-| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`, `even_mode`, `ruggedness`), the symmetry and model command benches, and the scripts that turn their tables into figures |
-| `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`) and the network as a linear multi-port (`network.py`) |
-| `measure/` | Measurement code: ngspice batch runs and tables, fundamental and harmonic power, PAE, values at a waveform's peaks, device peaks of the stacks, the parting of the halves and cells, power in a resistor, the decay of a common-mode kick, the largest line that is not a harmonic, mixed-mode S-parameters, mu, settling, network efficiency, differential and common-mode impedance, half differences, and the comparison of two netlists' runs |
+| `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`, `even_mode`, `ruggedness`, `enable`, `off_current`), the symmetry and model command benches, and the scripts that turn their tables into figures |
+| `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`), the network as a linear multi-port (`network.py`), and the supply or drive for a wanted output power (`control.py`) |
+| `measure/` | Measurement code: ngspice batch runs and tables, fundamental and harmonic power, PAE, values at a waveform's peaks, device peaks of the stacks, the parting of the halves and cells, power in a resistor, the decay of a common-mode kick, the largest line that is not a harmonic, mixed-mode S-parameters, mu, settling, turn-on time from the fundamental period by period (`enable.py`), a deck's parameters and a bias shift (`supply.py`), network efficiency, differential and common-mode impedance, half differences, and the comparison of two netlists' runs |
 | `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
 | `signoff/` | The locked limits, the project's two configurations and the pending list |
 | `tests/` | pytest tests of `measure/`, `model/`, the finger merge and the equivalence comparison, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
@@ -238,9 +249,9 @@ Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db`, `parting_pct` (drains' common mode against the differential swing in each cell, and the difference between the cells), `isolation_mw` (power in the isolation resistors between the cells), `centre_tap_mw` (power in the two tanks' centre-tap resistors), `h2_dbm`, `h2_dbc`, `h3_dbm` and `h3_dbc` (harmonics at RFOUT) |
+| psat | transient with 5 dBm available from 2 ns to 30 ns, figures over the last 12 periods | `pout_dbm` (2.4 GHz fundamental), `pae_pct` (with the available input power), `pdc_mw` (both supplies) and `pdc_vdd_mw` (driver and bias), `iq_vdd_ma` and `iq_vdd_pa_ma` (before the drive starts), `drv_cm_v`, `drv_swing_v` and `drv_min_v` (driver output common mode, differential fundamental and minimum), `gate_swing_v` and `drain_swing_v` (smallest fundamental per side), `knee_v` (drain voltage at the gate's peak, where the current peaks), `vds_lv_max_v` and `vds_hv_max_v`, `pout_drift_db`, `parting_pct` (drains' common mode against the differential swing in each cell, and the difference between the cells), `isolation_mw` (power in the isolation resistors between the cells), `centre_tap_mw` (power in the two tanks' centre-tap resistors), `h2_dbm`, `h2_dbc`, `h3_dbm` and `h3_dbc` (harmonics at RFOUT) and `harmonics_dbm` (the larger of the two) |
 | sparam | `.sp` at the operating point, 0.1 to 10 GHz, and 2.3 to 2.6 GHz in 2.5 MHz steps, three 50 ohm ports converted to a differential input and a single-ended output | `gain_db` at 2.4 GHz and `gain_high_db` at 2.4835 GHz, `gain_band_min_db` (least over the band), `gain_peak_ghz`, all from the fine sweep, `mu_min` (the lesser of mu and mu') and `mu_min_ghz` from the wide one |
-| bias | operating point with EN high, then EN rising at 1 us with a 1 ns edge through 1 kohm | `settle_error_pct` (worst of VB, VBN and VBIN at 2 us after EN and at the end, against the operating point), `vb_v`, `vbn_v`, `vbin_v` |
+| bias | operating point with EN high, then EN rising at 1 us with a 1 ns edge through 1 kohm | `settle_error_pct` (worst of VB, VBN and VBIN at 2 us after EN and at the end, against the operating point), `vb_v`, `vbn_v`, `vbin_v`; VB at VDD_PA 1.5 V and at the bottom of the control range, `vdd_pa_low_v`, `vb_pc_ref_v`, `vb_pc_low_v` and `vb_pc_dev_pct` (the magnitude of the change) |
 | network | AC of `pa_xfmr` alone, the four drains driven differentially, then in common mode, and the gates of both `pa_tank` in common mode with `pa_bias` on VB | `eff_pct` (primaries to the load), `eff_limit_pct`, the impedance at each primary and its parallel resistance and tuning capacitance; the drains' common-mode impedance at 2.4417 GHz and twice that (`zcm_*`) and its resonance (`fcm_ghz_*`), with the cascode's drain capacitance at 1.5 and 3 V from `make gmid` added; the gates' common-mode impedance (`zgcm_*`) with the lv gate capacitance at VB and the coupling capacitor into the driver's load, and its largest value over 1 to 6 GHz |
 | even_mode | transient at 5 dBm, a 20 mA, 0.2 ns current kick into all four drains at 12 ns, to 23.5 ns | `cm_decay` (the drains' common-mode fundamental 10 ns after the kick against just after it, the steady value taken away as a phasor), `cm_seed_mv`, `cm_gate_decay`, `cm_steady_pct` (common mode against the differential swing before the kick) |
 | ruggedness | transient at 5 dBm into R, L and C of reflection 0.5 at the angle `phase`, 32 ns | `pout_dbm` (into the load's resistor), `vds_lv_max_v`, `vds_hv_max_v`, `parting_pct`, `spur_dbc` and `spur_ghz` (largest line over the last 24 periods that is not a harmonic) |
@@ -248,6 +259,8 @@ Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 
 | equivalence | operating point and `.sp` from 1 to 4 GHz, run by `make extract` on Magic's netlist and on the merged one | `idd_ma`, `idd_pa_ma`; `bench/equivalence.py` compares the two runs' supply currents and mixed-mode S-parameters |
 | noise | `.noise` at the operating point | `out_noise_nv_rthz` and `out_noise_dbm_hz` at RFOUT, an estimate only |
 | junctions | operating point, on the schematic | source and drain areas that the kit computes for the main devices |
-| model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply. It writes its curves as `model_*.csv` in its run folder |
+| enable | from the EN-low operating point: 5 dBm with EN low, EN rising at 10 ns, to 260 ns; then VDD and EN rising together from 0 V with VDD_PA up, over 1 us and over 10 ns, without drive | `vds_lv_low_v`, `vds_lv_on_v`, `vds_lv_order_v` and `vds_lv_max_v` (highest lv drain of the four stacks), `ton_ns` (EN edge to the output's fundamental within 0.2 dB of its final value, period by period), `on_pout_dbm`, `off_pout_dbm` and `off_gain_db` (isolation with EN low), `order_vb_v` |
+| off_current | operating point with EN low, no drive | `off_vdd_ua`, `off_vdd_pa_ua`, `off_current_ua` (their sum), `off_vmid_max_v` |
+| model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply, and the psat deck at 1.05 and 1.2 V with `pc_error_db`; at typ and slow_hot Psat and PAE over the control range. It writes its curves as `model_*.csv` in its run folder |
 
 The psat script fails the run if the output power still moves by more than 0.1 dB between the last two windows of 12 periods. The ruggedness script fails it if the load it reads back from the waveforms differs from the reflection that the phase asks for by more than 0.01. The bias script fails it if the operating point is not the running state (any bias output below 0.25 V).
