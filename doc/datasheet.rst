@@ -310,19 +310,23 @@ top edge towards the transformer.
           :width: 200px
 
 The pictures are drawn by ``layout/pa_png.py`` from the GDS that ``layout/pa_core.py`` writes,
-and ``make datasheet`` redraws them with the curves. The curves above were redrawn without the
-pictures, which were last drawn with the curves of the release run. Neither the pictures nor
-``layout/`` have changed since.
+and ``make datasheet`` redraws them with the curves. The hold-down of each stack (an hv pmos and
+its gate resistor) sits beside the coupling capacitor, on the left for one half and mirrored on
+the right for the other.
 
 Limitations
 -----------
 
-The transformers and the interstage inductors are ideal inductors with series loss, coupled
-with k = 0.6 and Q = 8, because the kit has no inductor model. They, the bias and the top-level
-wiring are schematics with estimated wire loads, and only the cell and the driver are drawn.
-The interstage inductors carry an estimate of a spiral's self-capacitance, and their Q is held at 8
-at every temperature. PAE at the typical corner is about 34 %, under the 35 % stretch goal. Only
-the band rows, the band figure and the ruggedness tables cover 2.400 to 2.4835 GHz, and the model,
-the drive and supply curves, the DC power and the mismatch samples are at 2.400 GHz alone. The
-harmonics are known at Psat drive only, and a mismatched load only at fast_cold with the supplies
-at their maximum.
+The transformers and the interstage inductors are ideal inductors with series loss, coupled with k
+= 0.6 and Q = 8, because the kit has no inductor model. They, the bias and the top-level wiring
+are schematics with estimated wire loads, and only the cell and the driver are drawn. The
+interstage inductors carry an estimate of a spiral's self-capacitance, and their Q is held at 8 at
+every temperature. PAE at the typical corner is about 33 %, under the 35 % stretch goal. The third
+harmonic is -28.7 dBm at fast_cold and 2.400 GHz, over the -30 dBm spurious limit, and the
+harmonic trap's inductor is an estimate of a one-turn TopMetal2 loop that is not drawn. The
+control range of VDD_PA is covered by the model at typ and slow_hot and by the transistors at 1.05
+and 1.2 V at typ and at 1.05 V at each corner. The enable runs have the supplies at their maximum,
+and the supply-order runs have no drive. Only the band rows, the band figure and the ruggedness
+tables cover 2.400 to 2.4835 GHz, and the model, the drive and supply curves, the DC power and the
+mismatch samples are at 2.400 GHz alone. The harmonics are known at Psat drive only, and a
+mismatched load only at fast_cold with the supplies at their maximum.

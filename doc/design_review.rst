@@ -419,25 +419,44 @@ name, unless a row says otherwise.
        every corner. The trap is centred on 3 x 2.4417 GHz with its Q stated at 3f0 from its
        geometry. Three attempts at the second section are recorded in
        ``doc/failures/third_harmonic.rst``.
-     - HARMONICS_RESULT
+     - The row ``harmonics`` in the psat runs at both band edges and every corner: met at seven
+       of eight points (-33.0 dBm or lower), missed at fast_cold and 2.400 GHz with H3 at
+       -28.70 dBm, where the bcs capacitors detune the notch most. Three attempts are recorded
+       (one Q 8 trap, -23.6 dBm; with drain traps, -30.8 dBm but Psat 15.89 dBm at slow_hot;
+       the larger trap, -28.7 dBm), and the row stands in ``signoff/pending`` with that figure.
+       The before and after figures are in the note.
    * - 2
      - Below about 1 V of drain supply the stage is current-limited and the bias drops out.
      - serious
      - The control range runs from 1.05 V, where VB is within 10 % of its 1.5 V value at every
        corner, to 1.65 V. Lower power comes from the drive.
-     - PC_RESULT
+     - ``pc_bias`` at every corner: at most 7.12 % (slow_hot). VB is 10 % off at 1.01 V at
+       slow_hot and 0.84 to 0.93 V at the others (bias runs in 10 mV steps, named in the
+       datasheet). ``pc_agreement`` at 1.05 and 1.2 V at typ: 0.080 dB. ``pc_pae`` at 1.2 V:
+       28.57 %. All met.
    * - 3
      - A switch from the node between the devices to VSS turns the hv device on, and pulling the
        cascode gate towards VDD slows turn-on past 1 us.
      - serious
-     - ENABLE_FIX_3
-     - ENABLE_RESULT_3
+     - A 0.3 x 10 um ``sg13_hv_pmos`` from each node between the devices to VSS, its well on
+       the node and its gate at VB through 50 kohm, sinks 40 to 155 nA while VB is low and
+       lets go once the bias runs. It is drawn in ``pa_cell``.
+     - ``enable_stress`` at every corner with the supplies at their maximum: at most 1.173 V
+       (slow_hot), met; without the hold-down the EN edge took the node to 1.203 V at
+       fast_cold (``doc/enable.rst``). ``off_current`` 0.601 uA at typ and ``off_current_hot``
+       31.3 uA at fast process and 125 C, met. Turn-on to 0.2 dB is 73 to 126 ns.
+       ``signoff/pa_core.toml`` signs off with the hold-down drawn (symmetry 0.139 %), and the
+       equivalence run of ``make extract`` holds.
    * - 4
      - A hold-down driven from EN in the VDD domain is never asserted when VDD_PA rises before
        VDD with EN tied to VDD.
      - medium
-     - ENABLE_FIX_4
-     - ENABLE_RESULT_4
+     - The sink takes its current from the node itself, so it needs neither VDD nor EN and is on
+       whenever VB is low.
+     - The enable bench's two supply-order records (VDD and EN rising together from 0 V over 1 us
+       and over 10 ns, VDD_PA up), part of ``enable_stress`` at every corner. Without the
+       hold-down they peaked at 1.12 to 1.18 V, so in these runs the EN edge under drive, not the
+       supply order, was the case over 1.2 V.
    * - 5
      - The trap's loss set from a Q at 2.4 GHz, like the windings', would make the notch look
        about 10 dB deeper than a Q stated at 3f0.
@@ -459,5 +478,14 @@ name, unless a row says otherwise.
      - The node between the devices settles on nanoamps over milliseconds, so an EN-low
        transient must start from the EN-low operating point.
      - minor
-     - ENABLE_FIX_7
-     - ENABLE_RESULT_7
+     - Each EN-low record of the enable and off-current benches starts from its own operating
+       point with EN low.
+     - ``bench/enable.sp`` and ``bench/off_current.sp``, in ``enable_stress``, ``off_current``
+       and ``off_current_hot``.
+
+The reviewer's checks of the trap's equivalent capacitance at f0 (9/8 of its own) and of the
+notch width held. The trap's cost was larger than the 0.1 dB the review expected, because the
+larger capacitor of the third attempt raised the Q of the output L-section: 0.15 to 0.22 dB of
+Psat at slow_hot in the sign-off run. The plan's estimate that the sink would take the node 0.15
+to 0.2 V lower did not hold within the 1 uA budget: it moved 70 mV at fast_cold and 15 mV at
+slow_hot, enough for the row.

@@ -1,6 +1,6 @@
 # Jabex
 
-Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm into 50 ohm at every corner, from a 100 ohm differential input and a 1.35 to 1.65 V drain supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves of [output power and PAE against drive](doc/datasheet_drive.png), [gain and stability against frequency](doc/datasheet_gain.png) and [Psat and PAE against the drain supply](doc/datasheet_supply.png) and [gain and harmonics over the band](doc/datasheet_band.png).
+Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm into 50 ohm at every corner, from a 100 ohm differential input and a 1.35 to 1.65 V drain supply. The datasheet is [doc/datasheet.rst](doc/datasheet.rst), with its curves of [output power and PAE against drive](doc/datasheet_drive.png), [gain and stability against frequency](doc/datasheet_gain.png), [Psat and PAE against the drain supply](doc/datasheet_supply.png), [gain and harmonics over the band](doc/datasheet_band.png) and [Psat and PAE over the control range of VDD_PA](doc/datasheet_power_control.png).
 
 ## Results
 
