@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Behavioural model of Jabex at one corner, from block runs at that corner."""
+"""Behavioural model of Jabex at one corner, from block runs at that corner.
+
+With --control it sweeps the drain supply over its control range instead, at the corner's own
+temperature, and checks the model against the psat deck at the two lowest supplies.
+"""
 
 import csv
 import math
@@ -40,17 +44,14 @@ STEP = 3e-9             # 7 periods, of which the last 2 are measured
 EDGE = 0.1e-9
 MEASURED_PERIODS = 2
 
-# Extra runs at the typical corner: the spread row and the datasheet's supply curves
+# Extra runs at the typical corner for the spread row
 SPREAD_TEMPS = (-40.0, 27.0, 125.0)
 SPREAD_VDD_PA = 1.5
-SUPPLIES = (1.35, 1.5, 1.65)
-SUPPLY_TEMP = 27.0
 
-# Power control: the drain supply swept from the bottom of its control range, at typ and
-# slow_hot at their own temperatures, and the psat deck at the two lowest points at typ
+# Power control: the drain supply from the bottom of its control range to the top of its
+# specified range, and the psat deck at the two lowest points
 CONTROL_FLOOR = deck_param(ROOT / "bench" / "bias.sp", "vdd_pa_low")
-CONTROL_SUPPLIES = (CONTROL_FLOOR, 1.2) + SUPPLIES
-CONTROL_CORNERS = ("typ", "slow_hot")
+CONTROL_SUPPLIES = (CONTROL_FLOOR, 1.2, 1.35, 1.5, 1.65)
 CONTROL_CHECKS = (CONTROL_FLOOR, 1.2)
 
 WORKERS = 3
@@ -263,7 +264,7 @@ def write_table(path, condition, corner, sweep, noise_dbm_hz):
             writer.writerow([f"{value:.4f}" for value in row])
 
 
-def main():
+def main(control):
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
@@ -271,19 +272,17 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     own = Condition(float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD_PA"]))
 
-    conditions = {own.name: own}
-    if corner == "typ":
-        for temp in SPREAD_TEMPS:
-            condition = Condition(temp, SPREAD_VDD_PA)
-            conditions.setdefault(condition.name, condition)
-        for vdd_pa in SUPPLIES:
-            condition = Condition(SUPPLY_TEMP, vdd_pa)
-            conditions.setdefault(condition.name, condition)
-    if corner in CONTROL_CORNERS:
-        for vdd_pa in CONTROL_SUPPLIES:
-            condition = Condition(own.temp, vdd_pa)
-            conditions.setdefault(condition.name, condition)
-    checks = [Condition(own.temp, vdd_pa) for vdd_pa in CONTROL_CHECKS] if corner == "typ" else []
+    if control:
+        conditions = {condition.name: condition for condition in
+                      (Condition(own.temp, vdd_pa) for vdd_pa in CONTROL_SUPPLIES)}
+        checks = [Condition(own.temp, vdd_pa) for vdd_pa in CONTROL_CHECKS]
+    else:
+        conditions = {own.name: own}
+        if corner == "typ":
+            for temp in SPREAD_TEMPS:
+                condition = Condition(temp, SPREAD_VDD_PA)
+                conditions.setdefault(condition.name, condition)
+        checks = []
 
     # decks
     header_text = header.read_text()
@@ -299,7 +298,8 @@ def main():
         jobs.append((base / "network", "network",
                      network_deck(f".include {condition_header}\n.include {netlist}", condition.vdd_pa)))
         jobs.append((base / "noise", "noise", bench_deck("noise.sp", includes)))
-    jobs.append((folder / "psat", "psat", bench_deck("psat.sp", circuit_includes(header, netlist))))
+    if not control:
+        jobs.append((folder / "psat", "psat", bench_deck("psat.sp", circuit_includes(header, netlist))))
     for condition in checks:
         includes = circuit_includes(folder / condition.name / "header.spice", netlist)
         jobs.append((folder / f"psat_{condition.name}", "psat", bench_deck("psat.sp", includes)))
@@ -322,6 +322,10 @@ def main():
         if name == own.name:
             own_sweep, own_noise = sweep, noise
 
+    if control:
+        report_control(folder, conditions, checks, psat_model, pae_condition)
+        return
+
     pin_1db, gain_1db = own_sweep.compression()
     pout_model, pae_model = own_sweep.at(PSAT_DRIVE_DBM)
     at_psat = LEVELS_DBM.index(PSAT_DRIVE_DBM)
@@ -340,16 +344,6 @@ def main():
         for temp, value in zip(SPREAD_TEMPS, temps):
             print(f"psat_model_{'m' if temp < 0 else ''}{abs(temp):g}c_dbm = {value:.4f}")
         print(f"psat_spread_db = {spread_db(temps):.4f}")
-        for vdd_pa in SUPPLIES:
-            name = f"psat_model_vdd_pa_{vdd_pa:g}_dbm".replace(".", "p")
-            print(f"{name} = {psat_model[Condition(SUPPLY_TEMP, vdd_pa).name]:.4f}")
-    if corner in CONTROL_CORNERS:
-        for vdd_pa in CONTROL_SUPPLIES:
-            name = Condition(own.temp, vdd_pa).name
-            label = supply_label(vdd_pa)
-            if corner != "typ" or vdd_pa not in SUPPLIES:
-                print(f"psat_model_vdd_pa_{label}_dbm = {psat_model[name]:.4f}")
-            print(f"pae_model_vdd_pa_{label}_pct = {pae_condition[name]:.4f}")
 
     # Agreement with the psat deck. When its own checks refuse the record, no figure is
     # printed, so the agreement row has no value and fails, while the model's figures stand.
@@ -360,7 +354,17 @@ def main():
         print(f"psat_offset_db = {offset:.4f}")
         print(f"psat_error_db = {abs(offset):.4f}")
 
-    # power-control points, with pc_error_db only when both ran
+
+def report_control(folder, conditions, checks, psat_model, pae_condition):
+    """Psat and PAE over the control range, and the model against the psat deck at its checks.
+
+    pc_error_db is printed only when every check ran, so that a refused record leaves the row
+    without a value.
+    """
+    for name, condition in conditions.items():
+        label = supply_label(condition.vdd_pa)
+        print(f"psat_model_vdd_pa_{label}_dbm = {psat_model[name]:.4f}")
+        print(f"pae_model_vdd_pa_{label}_pct = {pae_condition[name]:.4f}")
     offsets = []
     for condition in checks:
         circuit = circuit_or_none(folder / f"psat_{condition.name}")
@@ -372,12 +376,14 @@ def main():
         print(f"psat_circuit_vdd_pa_{label}_dbm = {circuit['pout_dbm']:.4f}")
         print(f"pae_circuit_vdd_pa_{label}_pct = {circuit['pae_pct']:.4f}")
         print(f"pc_offset_vdd_pa_{label}_db = {offset:.4f}")
-    if checks and len(offsets) == len(checks):
+    if len(offsets) == len(checks):
         print(f"pc_error_db = {max(abs(offset) for offset in offsets):.4f}")
 
 
 if __name__ == "__main__":
     try:
-        main()
+        if sys.argv[1:] not in ([], ["--control"]):
+            raise ValueError(f"unknown arguments {' '.join(sys.argv[1:])}; the only option is --control")
+        main(sys.argv[1:] == ["--control"])
     except (KeyError, OSError, RuntimeError, ValueError) as error:
         sys.exit(f"model: {error}")

@@ -76,7 +76,7 @@ ROWS = [
     ("ruggedness_spur", "Largest line that is not a harmonic, 3:1 load, fast_cold", "", "extraction"),
     ("pc_bias", "Change of VB from VDD_PA 1.5 V to the lowest control supply", "dVB", "extraction"),
     ("pc_pae", "PAE at VDD_PA 1.2 V, 5 dBm available drive, typ", "PAE", "extraction"),
-    ("pc_agreement", "Model Psat against the transistors, lowest control supply and 1.2 V, typ", "dPsat",
+    ("pc_agreement", "Model Psat against the transistors, lowest control supply and 1.2 V, typ and slow_hot", "dPsat",
      "model"),
     ("enable_stress", "Peak lv drain-source voltage with EN low, through enable and in either supply order",
      "", "extraction"),
@@ -367,7 +367,7 @@ def ruggedness_rst(run, out):
 
 
 def plot_supply(run, out):
-    folder = run.bench("model", "typ")
+    folder = run.bench("control", "typ")
     points = []
     for path in sorted(folder.glob("model_*.csv")):
         comment, table = model_table(path)
@@ -411,7 +411,7 @@ def control_floor():
 
 def supply_sweep(run, corner):
     """Model tables of a corner at its own temperature, one for each drain supply, from the lowest."""
-    folder = run.bench("model", corner)
+    folder = run.bench("control", corner)
     own_temp = _corner_condition(folder)[0]
     tables = {}
     for path in sorted(folder.glob("model_*.csv")):
@@ -434,15 +434,14 @@ def at_psat_drive(table):
 def control_transistors(run, corner):
     """(VDD_PA, Psat, PAE) of the whole-circuit psat runs of the run at the corner."""
     points = []
-    if corner == "typ":
-        printed = model_figures(run, corner)
-        for vdd_pa in (control_floor(), CONTROL_CHECK_VDD_PA):
-            label = f"{vdd_pa:g}".replace(".", "p")
-            names = (f"psat_circuit_vdd_pa_{label}_dbm", f"pae_circuit_vdd_pa_{label}_pct")
-            for name in names:
-                if name not in printed:
-                    raise ValueError(f"the model printed no {name} at {corner}")
-            points.append((vdd_pa, printed[names[0]], printed[names[1]]))
+    printed = command_figures(run, "control", corner)
+    for vdd_pa in (control_floor(), CONTROL_CHECK_VDD_PA):
+        label = f"{vdd_pa:g}".replace(".", "p")
+        names = (f"psat_circuit_vdd_pa_{label}_dbm", f"pae_circuit_vdd_pa_{label}_pct")
+        for name in names:
+            if name not in printed:
+                raise ValueError(f"the control sweep printed no {name} at {corner}")
+        points.append((vdd_pa, printed[names[0]], printed[names[1]]))
     # the corner itself, and the pdc or pae_supply_cross run at the top of the supply range
     header = (run.bench("model", corner) / "header.spice").read_text()
     vdd = re.search(r"(?m)^\.param\s+vdd\s*=\s*(\S+)", header)
@@ -579,7 +578,12 @@ MODEL_FIGURES = [
 
 def model_figures(run, corner):
     """Figures that bench/model.py printed at one corner."""
-    log = run.bench("model", corner) / "command.log"
+    return command_figures(run, "model", corner)
+
+
+def command_figures(run, bench, corner):
+    """Figures that a command bench printed at one corner."""
+    log = run.bench(bench, corner) / "command.log"
     if not log.is_file():
         raise ValueError(f"{log} is missing")
     return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", log.read_text())}

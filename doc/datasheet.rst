@@ -151,7 +151,8 @@ every curve is a shape-preserving cubic.
 
 At each corner the same command runs the whole-circuit psat deck and prints the difference of
 the two Psat figures. At the typical corner it repeats the block runs at -40 and 125 C (typical
-process, VDD_PA 1.5 V) for the spread row, and at VDD_PA 1.35 and 1.65 V for the supply curve.
+process, VDD_PA 1.5 V) for the spread row. A second command of the same script (``control``)
+repeats them over the drain supply at typ and slow_hot for the supply curves below.
 
 .. include:: datasheet_model.rst
 
@@ -243,10 +244,10 @@ the output at the bottom of the range depends on the corner far more than at 1.5
 slow_hot to fast_cold), because the hv device's gate drive there is small and follows its
 threshold.
 
-The model repeats its block runs at 1.05, 1.2, 1.35, 1.5 and 1.65 V at typ and slow_hot, each at
-the corner's own temperature, and at typ it runs the whole-circuit psat deck at 1.05 and 1.2 V.
-The ``pc_agreement`` row holds the model within 0.5 dB of those two points, and ``pc_pae`` holds
-the PAE at 1.2 V and typ at 20 % or more.
+The ``control`` bench repeats the model's block runs at 1.05, 1.2, 1.35, 1.5 and 1.65 V at typ
+and slow_hot, each at the corner's own temperature, and runs the whole-circuit psat deck at 1.05
+and 1.2 V. The ``pc_agreement`` row holds the model within 0.5 dB of those points at both
+corners, and ``pc_pae`` holds the PAE at 1.2 V and typ at 20 % or more.
 
 .. figure:: datasheet_power_control.png
 

@@ -432,7 +432,7 @@ name, unless a row says otherwise.
        corner, to 1.65 V. Lower power comes from the drive.
      - ``pc_bias`` at every corner: at most 7.12 % (slow_hot). VB is 10 % off at 1.01 V at
        slow_hot and 0.84 to 0.93 V at the others (bias runs in 10 mV steps, named in the
-       datasheet). ``pc_agreement`` at 1.05 and 1.2 V at typ: 0.080 dB. ``pc_pae`` at 1.2 V:
+       datasheet). ``pc_agreement`` at 1.05 and 1.2 V at typ and slow_hot: at most 0.084 dB. ``pc_pae`` at 1.2 V:
        28.57 %. All met.
    * - 3
      - A switch from the node between the devices to VSS turns the hv device on, and pulling the

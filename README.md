@@ -39,7 +39,7 @@ The project adds rows of its own:
 | ruggedness_hv | hv peak under the same loads at most 3.3 V | 3.238 V | 2.400 GHz, 90 degrees | met |
 | ruggedness_spur | largest line at RFOUT that is not a harmonic, under the same loads, at most -60 dBc | -73.8 dBc | 2.400 GHz, 45 degrees | met |
 | pc_bias | VB at the lowest control supply (VDD_PA 1.05 V) within 10 % of its value at 1.5 V | 7.12 % | slow_hot | met |
-| pc_agreement | model against transistors within 0.5 dB at VDD_PA 1.05 and 1.2 V, typical | 0.080 dB | typ | met |
+| pc_agreement | model against transistors within 0.5 dB at VDD_PA 1.05 and 1.2 V, typ and slow_hot | 0.084 dB | slow_hot | met |
 | pc_pae | PAE at least 20 % at VDD_PA 1.2 V, typical | 28.57 % | typ | met |
 | enable_stress | lv drain-source voltage at most 1.2 V with EN low, through EN rising under drive, and with VDD_PA up before VDD, supplies at their maximum | 1.173 V | slow_hot | met |
 | off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.601 uA | typ | met |
@@ -143,7 +143,7 @@ A constant-gm core with an `rppd` resistor and a start-up sets the reference cur
 
 ### Power control
 
-A radio sets its output power per packet, and for a saturated stage the usual control is the drain supply from the SoC's DC-DC converter. VDD_PA feeds the cascode gates and the VB replica in `pa_bias` as well as the drains, so the replica follows the stack as the supply falls, until its lv device is pushed towards triode and VB must rise to carry the replica's current. The control range runs from 1.05 V, the lowest supply at which VB stays within 10 % of its value at 1.5 V at every corner, to 1.65 V. VB is 10 % off at 1.01 V at slow_hot, 0.92 V at typ, 0.93 V at slow_cold and 0.84 V at fast_cold (bias runs in 10 mV steps, `signoff sim signoff/jabex.toml bias --corner C --at vdd_pa=...` at commits eecb0a6 and c8bd210). Over the range Psat at typ runs from 14.0 to 19.5 dBm, and lower power comes from the drive. The floor is set once, as `vdd_pa_low` in `bench/bias.sp`, which the bias bench, the model and the datasheet read. The rows `pc_bias`, `pc_agreement` and `pc_pae` hold VB at the floor, the model against the transistors at 1.05 and 1.2 V, and the PAE at 1.2 V (28.6 % at typ). The datasheet gives the curve of Psat and PAE against VDD_PA at typ and slow_hot, and the supply or drive for 0, 5, 10 and 15 dBm.
+A radio sets its output power per packet, and for a saturated stage the usual control is the drain supply from the SoC's DC-DC converter. VDD_PA feeds the cascode gates and the VB replica in `pa_bias` as well as the drains, so the replica follows the stack as the supply falls, until its lv device is pushed towards triode and VB must rise to carry the replica's current. The control range runs from 1.05 V, the lowest supply at which VB stays within 10 % of its value at 1.5 V at every corner, to 1.65 V. VB is 10 % off at 1.01 V at slow_hot, 0.92 V at typ, 0.93 V at slow_cold and 0.84 V at fast_cold (bias runs in 10 mV steps, `signoff sim signoff/jabex.toml bias --corner C --at vdd_pa=...` at commits eecb0a6 and c8bd210). Over the range Psat at typ runs from 14.0 to 19.5 dBm, and lower power comes from the drive. The floor is set once, as `vdd_pa_low` in `bench/bias.sp`, which the bias bench, the model and the datasheet read. The rows `pc_bias`, `pc_agreement` and `pc_pae` hold VB at the floor, the model against the transistors at 1.05 and 1.2 V at typ and slow_hot, and the PAE at 1.2 V (28.6 % at typ). The datasheet gives the curve of Psat and PAE against VDD_PA at typ and slow_hot, and the supply or drive for 0, 5, 10 and 15 dBm.
 
 ### Drawn core
 
@@ -177,7 +177,7 @@ The merged netlist gives Magic's single fingers their own gate resistance. The k
 
 The behavioural model (`model/`, run by the command bench `bench/model.py`) splits the amplifier at the transformer primaries, because the driver and the interstage shape the gate waveform, and a cell block driven by a pure sine would miss their harmonics. The driver and both cells are one nonlinear block. At each corner it is simulated with a staircase of ten drive levels from -15 to 8 dBm available (20 dB under to 3 dB over the Psat drive), each held for 7 periods and measured over its last 2, and it works into the network itself, so the drains see the network's impedance at the fundamental and every harmonic. The model takes from it the fundamental of each drain voltage against the source (AM-AM and AM-PM at the primaries) and the DC power of both supplies. The network is a linear multi-port from its own ac run, one drain driven at a time with the load in place, and carries the drain voltages to the load (`model/network.py`). `model/amplifier.py` cascades the two, fits each curve against drive with a shape-preserving cubic, and finds the 1 dB compression point where the gain first falls 1 dB under its value at -15 dBm. The noise floor is the `.noise` estimate at RFOUT.
 
-The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row, and at VDD_PA 1.05, 1.2, 1.35 and 1.65 V for the supply curves, as it does at slow_hot, and at typ it also runs the psat deck at 1.05 and 1.2 V for `pc_agreement`. The staircase reads 0.08 to 0.12 dB under the 30 ns psat deck, because each level has 7 periods to settle. It runs its simulations three at a time. With the extra conditions at typ and slow_hot it is the longest bench of the sign-off: under the planted faults, the model at the four corners took about 7 minutes of the run's time.
+The same command runs the whole-circuit psat deck at the corner and prints `psat_offset_db`, the model's Psat less the transistors', and its magnitude `psat_error_db`, which the agreement row bounds (signoff does not accept a figure that meets a lone maximum only by being negative). At typ it repeats the block at -40 and 125 C for the spread row. The same script with `--control`, the bench `control`, repeats the block at VDD_PA 1.05, 1.2, 1.35, 1.5 and 1.65 V at typ and slow_hot, each at the corner's own temperature, and runs the psat deck at 1.05 and 1.2 V for `pc_agreement`. It is a bench of its own so that the planted faults on the model's rows, which rerun the `model` bench at every corner, do not repeat the supply sweep. The staircase reads 0.08 to 0.12 dB under the 30 ns psat deck, because each level has 7 periods to settle. It runs its simulations three at a time.
 
 | Figure (model) | typ | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
@@ -189,7 +189,7 @@ The same command runs the whole-circuit psat deck at the corner and prints `psat
 | Network efficiency at 5 dBm drive | 62.1 % | 62.2 % | 61.6 % | 62.1 % |
 | Output noise, small signal | -145.1 dBm/Hz | -145.6 dBm/Hz | -145.0 dBm/Hz | -148.5 dBm/Hz |
 
-At typ the model's Psat is 19.00, 18.73 and 18.10 dBm at -40, 27 and 125 C, a spread of 0.90 dB, and 13.95, 16.31, 17.73, 18.73 and 19.47 dBm at VDD_PA of 1.05, 1.2, 1.35, 1.5 and 1.65 V. At slow_hot and 125 C it is 11.14, 14.42, 16.21, 17.29 and 17.99 dBm at the same supplies. At typ the psat deck gives 14.02 dBm at 1.05 V and 16.39 dBm at 1.2 V, 0.07 and 0.08 dB over the model. The datasheet plots these curves. All of these come from the run of the results above.
+At typ the model's Psat is 19.00, 18.73 and 18.10 dBm at -40, 27 and 125 C, a spread of 0.90 dB, and 13.95, 16.31, 17.73, 18.73 and 19.47 dBm at VDD_PA of 1.05, 1.2, 1.35, 1.5 and 1.65 V. At slow_hot and 125 C it is 11.14, 14.42, 16.21, 17.29 and 17.99 dBm at the same supplies. The psat deck gives 14.02 dBm at 1.05 V and 16.39 dBm at 1.2 V at typ, 0.07 and 0.08 dB over the model, and 11.20 and 14.50 dBm at slow_hot, 0.06 and 0.08 dB over it. The datasheet plots these curves. All of these come from the run of the results above.
 
 ### Planted faults
 
@@ -261,6 +261,7 @@ Every bench but `network` and `symmetry` drives the whole `jabex_pa` from a 100 
 | junctions | operating point, on the schematic | source and drain areas that the kit computes for the main devices |
 | enable | from the EN-low operating point: 5 dBm with EN low, EN rising at 10 ns, to 260 ns; then VDD and EN rising together from 0 V with VDD_PA up, over 1 us and over 10 ns, without drive | `vds_lv_low_v`, `vds_lv_on_v`, `vds_lv_order_v` and `vds_lv_max_v` (highest lv drain of the four stacks), `ton_ns` (EN edge to the output's fundamental within 0.2 dB of its final value, period by period), `on_pout_dbm`, `off_pout_dbm` and `off_gain_db` (isolation with EN low), `order_vb_v` |
 | off_current | operating point with EN low, no drive | `off_vdd_ua`, `off_vdd_pa_ua`, `off_current_ua` (their sum), `off_vmid_max_v` |
-| model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply, and the psat deck at 1.05 and 1.2 V with `pc_error_db`; at typ and slow_hot Psat and PAE over the control range. It writes its curves as `model_*.csv` in its run folder |
+| model | command: the driver and cells under a drive staircase into the network, the network's ac run, `.noise`, and the psat deck | `gain_p1db_db`, `p1db_in_dbm`, `p1db_out_dbm`, `gain_low_drive_db`, `psat_model_dbm`, `pae_model_pct`, `network_eff_pct` and `network_eff_limit_pct`, `am_pm_psat_deg`, `noise_out_dbm_hz`, `psat_circuit_dbm`, `psat_offset_db` and `psat_error_db`; at typ also `psat_spread_db` and Psat at each temperature and drain supply, . It writes its curves as `model_*.csv` in its run folder |
+| control | command: `bench/model.py --control`, the model's block runs at VDD_PA 1.05, 1.2, 1.35, 1.5 and 1.65 V at the corner's own temperature, and the psat deck at 1.05 and 1.2 V | `psat_model_vdd_pa_*_dbm` and `pae_model_vdd_pa_*_pct` at each supply, `psat_circuit_vdd_pa_*_dbm`, `pae_circuit_vdd_pa_*_pct` and `pc_offset_vdd_pa_*_db` at the two lowest, and `pc_error_db`, the larger offset. It writes its curves as `model_*.csv` |
 
 The psat script fails the run if the output power still moves by more than 0.1 dB between the last two windows of 12 periods. The ruggedness script fails it if the load it reads back from the waveforms differs from the reflection that the phase asks for by more than 0.01. The bias script fails it if the operating point is not the running state (any bias output below 0.25 V).
