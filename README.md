@@ -45,7 +45,7 @@ The project adds rows of its own:
 | off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.601 uA | typ | met |
 | off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit 4120194, which ended SIGNOFF FAIL only because the planted fault `cout_decade` could no longer be applied: its patch still named the series capacitor's old size. The patch was brought up to date in the next commit and the clean-clone CI run below ran every fault. CI_SENTENCE `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit a590af3, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). CI_SENTENCE `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
@@ -195,13 +195,13 @@ At typ the model's Psat is 19.00, 18.73 and 18.10 dBm at -40, 27 and 125 C, a sp
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | not caught by gain_p1db, and listed in `signoff/pending`: the model's gain falls to about -320 dB at slow_hot, fast_cold and slow_cold, but at typ its sweep shows no 1 dB fall and the model gives no value |
-| swapped_secondary_gain | the same patch | gain at every corner, -259 to -220 dB |
-| cout_decade | the series output capacitor drawn at a tenth of its area, 11.4 um square for 36 um (`tests/faults/cout_decade.patch`) | gain_p1db at every corner, 6.1 to 9.0 dB: about 0.2 pF in series with the load |
+| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | not caught by gain_p1db, and listed in `signoff/pending`: the model's gain falls to -316 to -330 dB at typ, slow_hot and slow_cold, but at fast_cold its sweep shows no 1 dB fall and the model gives no value |
+| swapped_secondary_gain | the same patch | gain at every corner, -230 to -221 dB |
+| cout_decade | the series output capacitor drawn at a tenth of its area, 11.1 um square for 35.13 um (`tests/faults/cout_decade.patch`) | gain_p1db at every corner, 2.3 to 2.7 dB: about 0.2 pF in series with the load |
 | startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP (`tests/faults/startup_open.patch`) | bias_settle at every corner, 98.3 to 100.2 %: the core stays in its zero-current state |
 | drain_via | the via stack of one drain strap of `pa_cell` left out (`tests/faults/drain_via.patch`) | LVS of pa_cell in `signoff/pa_core.toml` |
 
-Under swapped_secondary the two cells are exactly alike in the simulation, so their outputs cancel to rounding error, and what the model reads is that error. Earlier sign-offs caught it on gain_p1db because the error happened to fall by 1 dB somewhere in each corner's sweep. Since the band work it does not at typ, so the entry stays as a listed miss, the same patch is caught on the small-signal gain, where any rounding residue lies far under 15 dB, and `cout_decade` is the circuit fault that moves a figure of the model.
+Under swapped_secondary the two cells are exactly alike in the simulation, so their outputs cancel to rounding error, and what the model reads is that error. Earlier sign-offs caught it on gain_p1db because the error happened to fall by 1 dB somewhere in each corner's sweep. Since the band work it does not at one corner (typ then, fast_cold since the harmonic trap), so the entry stays as a listed miss, the same patch is caught on the small-signal gain, where any rounding residue lies far under 15 dB, and `cout_decade` is the circuit fault that moves a figure of the model.
 
 ## Using it
 
