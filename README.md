@@ -45,7 +45,7 @@ The project adds rows of its own:
 | off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.601 uA | typ | met |
 | off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit a590af3, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit a590af3, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `.ci/run` on a clean clone of commit ccb58a9 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 25 minutes 52 seconds on 8 cores: 177 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The two configurations run at once there, and the top level's run takes about 19 minutes of it: the harmonic rows share the band's psat runs, and the enable bench (four corners, 3 to 4 minutes each), the supply sweep and its psat points, and the planted faults on the model are the additions. The clean-clone run before this work, of commit 1000861, took 6 minutes 33 seconds. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
@@ -216,7 +216,7 @@ make test
 
 Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. Run one layout at a time on a machine: the kit's PCell library writes its via-stack code to a fixed file in `/tmp` (`via_stack_code_pre.py`), and two layouts started together have failed on it.
 
-Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/` and `make datasheet` on that run, and prints `signoff/pending`.
+Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/`, all at once, and `make datasheet` on the top level's run, and prints `signoff/pending`.
 
 ## Ports
 
