@@ -7,7 +7,7 @@ import sys
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from measure.settle import settle_error_pct  # noqa: E402
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_wrdata, single_value  # noqa: E402
 from measure.supply import deck_param, shift_pct  # noqa: E402
 
 EN_RISE = 1e-6          # the EN edge in bench/bias.sp
@@ -19,25 +19,19 @@ DECK = os.path.join(ROOT, "bench", "bias.sp")
 SUPPLY_TOLERANCE = 1e-3
 
 
-def single(table, vector, name):
-    if table[vector].size != 1:
-        raise ValueError(f"{name} holds {table[vector].size} rows, one expected")
-    return float(table[vector][0])
-
-
 def vb_at_supply(folder, name, supply):
     """VB of one operating point, after checking that it ran at the intended VDD_PA."""
     table = read_wrdata(os.path.join(folder, name), ["v(vdd_pa)", "v(xdut.vb)"])
-    actual = single(table, "v(vdd_pa)", name)
+    actual = single_value(table, "v(vdd_pa)", name)
     if abs(actual - supply) > SUPPLY_TOLERANCE:
         raise ValueError(f"{name} is at VDD_PA {actual:.4f} V, not {supply:g} V")
-    return single(table, "v(xdut.vb)", name)
+    return single_value(table, "v(xdut.vb)", name)
 
 
 def main(folder):
     running = read_wrdata(os.path.join(folder, "bias_op.txt"), list(NETS.values()))
     record = read_wrdata(os.path.join(folder, "bias_tran.txt"), ["time"] + list(NETS.values()))
-    final = {name: single(running, vector, "bias_op.txt") for name, vector in NETS.items()}
+    final = {name: single_value(running, vector, "bias_op.txt") for name, vector in NETS.items()}
     outputs = {name: record[vector] for name, vector in NETS.items()}
 
     for name, value in final.items():

@@ -5,25 +5,18 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from measure.spicedata import read_wrdata  # noqa: E402
+from measure.spicedata import read_wrdata, single_value  # noqa: E402
 
 SUPPLIES = {"vdd": "i(vvdd)", "vdd_pa": "i(vvdd_pa)"}
 MIDDLES = ["v(xdut.xcella.sp)", "v(xdut.xcella.sn)", "v(xdut.xcellb.sp)", "v(xdut.xcellb.sn)"]
-
-
-def single(table, name):
-    values = table[name]
-    if values.size != 1:
-        raise ValueError(f"off_current_op.txt holds {values.size} rows of {name}, one expected")
-    return float(values[0])
 
 
 def main(folder):
     table = read_wrdata(os.path.join(folder, "off_current_op.txt"), list(SUPPLIES.values()) + MIDDLES)
 
     # ngspice counts a source's current into its + terminal, so a supply that delivers shows negative
-    currents = {name: -single(table, vector) for name, vector in SUPPLIES.items()}
-    middle = max(single(table, name) for name in MIDDLES)
+    currents = {name: -single_value(table, vector, "off_current_op.txt") for name, vector in SUPPLIES.items()}
+    middle = max(single_value(table, name, "off_current_op.txt") for name in MIDDLES)
 
     for name, current in currents.items():
         print(f"off_{name}_ua = {1e6 * current:.5f}")

@@ -4,10 +4,7 @@ import math
 
 import numpy as np
 
-from measure.power import fundamental_power_dbm
-
-# Least resampling density, points per period, as in measure.power
-_SAMPLES_PER_PERIOD = 256
+from measure.power import fundamental_power_dbm, tone_amplitude
 
 # An enable below this fraction of its final value has not started to rise
 _START_FRACTION = 0.02
@@ -47,17 +44,11 @@ def period_power_dbm(t, v, f0, start, r_load):
     if count < 1:
         raise ValueError(f"less than one period of {1 / f0:.4g} s after {start:.4g} s")
 
-    inside = np.count_nonzero(t >= start)
-    samples = max(_SAMPLES_PER_PERIOD, 2 * int(math.ceil(inside / count)))
-    grid = start + np.arange(count * samples) / (samples * f0)
-    grid = np.minimum(grid, t[-1])
-    wave = np.interp(grid, t, v).reshape(count, samples)
-    phase = np.exp(-2j * np.pi * f0 * grid).reshape(count, samples)
-    amplitude = np.abs(2.0 * np.mean(wave * phase, axis=1))
-
+    starts = start + np.arange(count) / f0
+    amplitude = np.array([abs(tone_amplitude(t, v, f0, 1, start=begin)) for begin in starts])
     with np.errstate(divide="ignore"):
         power = 10.0 * np.log10(amplitude ** 2 / (2.0 * r_load) / 1e-3)
-    return start + np.arange(count) / f0, power
+    return starts, power
 
 
 def settling_time(t, v, f0, t_edge, r_load, tolerance_db, final_periods, hold):

@@ -109,3 +109,11 @@ def read_wrdata(path, names=None):
             raise ValueError(f"{path}:1: no vector {name} in the header")
         wanted[key] = vectors[key]
     return wanted
+
+
+def single_value(table, name, source):
+    """The one value of vector name in an operating-point table read from source."""
+    values = table[name]
+    if values.size != 1:
+        raise ValueError(f"{source} holds {values.size} rows of {name}, one expected")
+    return float(values[0])

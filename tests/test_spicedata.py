@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from measure.spicedata import read_wrdata
+from measure.spicedata import read_wrdata, single_value
 
 CASES = Path(__file__).parent / "cases"
 
@@ -115,3 +115,15 @@ def test_table_without_single_scale(tmp_path):
     path.write_text(" time v(a) time v(b)\n 0.0 1.0 0.0 2.0\n 1.0 1.0 2.0 2.0\n")
     with pytest.raises(ValueError, match="differs from the scale"):
         read_wrdata(path)
+
+
+def test_single_value_of_an_operating_point():
+    table = {"v(vb)": np.array([0.5962]), "i(vvdd)": np.array([-2.5e-7])}
+    assert single_value(table, "v(vb)", "op.txt") == pytest.approx(0.5962)
+    assert single_value(table, "i(vvdd)", "op.txt") == pytest.approx(-2.5e-7)
+
+
+@pytest.mark.parametrize("values", [np.array([]), np.array([0.59, 0.60])])
+def test_single_value_of_a_sweep_or_empty_table_fails(values):
+    with pytest.raises(ValueError, match="one expected"):
+        single_value({"v(vb)": values}, "v(vb)", "op.txt")
