@@ -45,7 +45,7 @@ The project adds rows of its own:
 | off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.601 uA | typ | met |
 | off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit a590af3, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `.ci/run` on a clean clone of commit ccb58a9 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 25 minutes 52 seconds on 8 cores: 177 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The two configurations run at once there, and the top level's run takes about 19 minutes of it: the harmonic rows share the band's psat runs, and the enable bench (four corners, 3 to 4 minutes each), the supply sweep and its psat points, and the planted faults on the model are the additions. The clean-clone run before this work, of commit 1000861, took 6 minutes 33 seconds. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit a590af3, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `.ci/run` on a clean clone of commit d47840a (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 27 minutes 20 seconds on 8 cores: 180 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The two configurations run at once there, and the top level's run takes about 19 minutes of it: the harmonic rows share the band's psat runs, and the enable bench (four corners, 3 to 4 minutes each), the supply sweep and its psat points, and the planted faults on the model are the additions. The clean-clone run before this work, of commit 1000861, took 6 minutes 33 seconds. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
