@@ -310,7 +310,7 @@ top edge towards the transformer.
      - .. image:: pa_driver_layout.png
           :width: 200px
 
-The pictures are drawn by ``layout/pa_png.py`` from the GDS that ``layout/pa_core.py`` writes,
+The pictures are drawn by ``layout/pa_png.py`` from the GDS that ``make layout`` writes,
 and ``make datasheet`` redraws them with the curves. The hold-down of each stack (an hv pmos and
 its gate resistor) sits beside the coupling capacitor, on the left for one half and mirrored on
 the right for the other.

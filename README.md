@@ -99,7 +99,7 @@ RFIN_N --+                      +--[pa_cell B]-- DPB/DNB --[ T2 primary ]   \___
 EN ------------[pa_bias]-- VBN, VBIN (driver tail and input), VB (common-source gates)
 ```
 
-Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell and the driver are drawn (`layout/pa_core.py`), and every bench simulates their extraction.
+Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell and the driver are drawn (`layout/pa_cell.py`, `layout/pa_driver.py`), and every bench simulates their extraction.
 
 ### Power cells
 
@@ -147,7 +147,7 @@ A radio sets its output power per packet, and for a saturated stage the usual co
 
 ### Drawn core
 
-`layout/pa_core.py` draws `pa_cell` and `pa_driver` from the kit's PCells with gdstk. Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 407 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
+`layout/pa_cell.py` and `layout/pa_driver.py` draw `pa_cell` and `pa_driver` from the kit's PCells with gdstk, one file a cell; `layout/shared.py` holds the kit's layers, PCell calls, the strap arithmetic and the writing of `circuit/pa_straps.spice`, and `make layout` runs `layout/draw.py`, which draws them all. When the script became one file a cell, `layout/xor_gds.py` compared the GDS of both cells before and after: the XOR of every layer was empty and the labels the same. Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 407 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
 
 | Cell | Picture |
 |---|---|
@@ -234,7 +234,7 @@ Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitanc
 | Path | Contents |
 |---|---|
 | `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
-| `layout/` | The layout script, its pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
+| `layout/` | The layout scripts (one file a drawn cell, a shared module, a GDS comparison), their pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
 | `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`, `even_mode`, `ruggedness`, `enable`, `off_current`), the symmetry and model command benches, and the scripts that turn their tables into figures |
 | `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`), the network as a linear multi-port (`network.py`), and the supply or drive for a wanted output power (`control.py`) |
 | `measure/` | Measurement code: ngspice batch runs and tables, fundamental and harmonic power, PAE, values at a waveform's peaks, device peaks of the stacks, the parting of the halves and cells, power in a resistor, the decay of a common-mode kick, the largest line that is not a harmonic, mixed-mode S-parameters, mu, settling, turn-on time from the fundamental period by period (`enable.py`), a deck's parameters and a bias shift (`supply.py`), network efficiency, differential and common-mode impedance, half differences, and the comparison of two netlists' runs |
