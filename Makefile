@@ -11,7 +11,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout extract lvs-klayout layout-png datasheet clean
+.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout merged extract lvs-klayout layout-png datasheet clean
 
 setup: $(STAMP)
 
@@ -62,12 +62,16 @@ layout: $(LAYOUT_STAMP)
 # merge fails unless the two agree.
 EQUIVALENCE := build/equivalence
 
-extract: $(STAMP) layout
-	signoff extract signoff/pa_core.toml pa_cell pa_driver
+DRAWN := pa_cell pa_driver pa_bias
+
+merged: $(STAMP) layout
+	signoff extract signoff/pa_core.toml $(DRAWN)
 	@mkdir -p build/merged
-	for cell in pa_cell pa_driver; do \
+	for cell in $(DRAWN); do \
 	    $(PYTHON) layout/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+
+extract: merged
 	signoff sim $(CONFIG) equivalence --corner typ -D netlist=extracted --out $(EQUIVALENCE)/extracted
 	signoff sim $(CONFIG) equivalence --corner typ -D netlist=merged --out $(EQUIVALENCE)/merged
 	$(PYTHON) bench/equivalence.py $(EQUIVALENCE)/extracted/spec/equivalence/typ \

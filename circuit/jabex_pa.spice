@@ -16,4 +16,12 @@ Xstraps dpa_c dna_c dpb_c dnb_c dpa dna dpb dnb vssa vssb vssd vddd VDD VSS pa_s
 * routing from the driver to both cells
 XWdp drv_p VSS cparasitic c=80f
 XWdn drv_n VSS cparasitic c=80f
+
+* routing from the bias, which sits beside the driver between the two cells
+* VB runs about 400 um to each tank's centre tap and VBN and VBIN about 200 um to the driver,
+* on 2 um of Metal3 at 86 aF/um (area and perimeter capacitance of Metal3 in the kit's Magic
+* extraction rules). No extraction covers these routes.
+XWvb vb VSS cparasitic c=70f
+XWvbn vbn VSS cparasitic c=20f
+XWvbin vbin VSS cparasitic c=20f
 .ends jabex_pa
