@@ -11,7 +11,7 @@ export PATH := $(VENV)/bin:$(PATH)
 CONFIG := signoff/jabex.toml
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout extract lvs-klayout layout-png datasheet clean
+.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout lef extract lvs-klayout layout-png datasheet clean
 
 setup: $(STAMP)
 
@@ -38,7 +38,7 @@ ruggedness: $(STAMP)
 junctions: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ --schematic
 
-signoff: $(STAMP) gmid extract
+signoff: $(STAMP) gmid lef extract
 	signoff run signoff/pa_core.toml
 	signoff run $(CONFIG)
 
@@ -55,6 +55,10 @@ $(LAYOUT_STAMP): layout/requirements.txt
 # layout/draw.py draws them all and writes circuit/pa_straps.spice
 layout: $(LAYOUT_STAMP)
 	$(LAYOUT_PYTHON) layout/draw.py
+
+# LEF abstracts of the drawn cells, under build/lef/
+lef: layout
+	$(LAYOUT_PYTHON) layout/lef.py pa_cell pa_driver
 
 # Magic's extraction with its identical single fingers merged into m-multiplied instances, so
 # that the power benches run in minutes. The whole amplifier is then simulated on Magic's own

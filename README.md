@@ -156,6 +156,22 @@ A radio sets its output power per packet, and for a saturated stage the usual co
 
 The pictures are made by `make layout-png` from the GDS that `make layout` writes.
 
+`make lef` writes the LEF abstract of each drawn cell to `build/lef/` with `layout/lef.py`, for the floor plan of a chip that places them. Each is a CLASS BLOCK macro as large as the cell's GDS bounding box. The LEF keeps the GDS coordinates, and its ORIGIN moves the lower-left corner to the placement point, because the cells are drawn about their vertical axis. A pin is made of the pin shapes (datatype 2) in the top cell that carry its label. Every other piece of metal, from Metal1 to TopMetal2, lies under an OBS, with the pins left uncovered on their own layer. Gaps in the metal narrower than a wire of that layer with its spacing on both sides are filled into the OBS, which then takes about a third fewer rectangles. The port directions are listed in `layout/lef.py`, and signoff's lef check compares both abstracts with their layouts.
+
+| Cell | Pin | Direction | Use | Layer |
+|---|---|---|---|---|
+| pa_cell | INP, INN | input | analog | TopMetal1 |
+| pa_cell | GP, GN | inout | analog | Metal5 |
+| pa_cell | DP, DN | output | analog | TopMetal2 |
+| pa_cell | VDD_PA | inout | power | Metal2 |
+| pa_cell | VSS | inout | ground | TopMetal1 |
+| pa_driver | INP, INN | input | analog | TopMetal1 |
+| pa_driver | OUTP, OUTN | output | analog | Metal5 |
+| pa_driver | VBN | input | analog | Metal2 |
+| pa_driver | VBIN | input | analog | TopMetal2 |
+| pa_driver | VDD | inout | power | Metal1 |
+| pa_driver | VSS | inout | ground | Metal1 |
+
 The extraction that signoff simulates is capacitance only, so the script also computes the resistance of every drain, source and supply strap and its via stack from the kit's sheet and via resistances (SG13G2 Process Specification, sections 2.13 and 2.14) and writes it as the kit's `Rparasitic` wire resistors into `circuit/pa_straps.spice`, a generated file that `jabex_pa` places between the drawn cells and the transformer and ground. Magic's resistance extraction stays off, so the straps are counted once.
 
 | Path | Resistance at 27 C (ohm) |
@@ -216,7 +232,7 @@ make test
 
 Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. Run one layout at a time on a machine: the kit's PCell library writes its via-stack code to a fixed file in `/tmp` (`via_stack_code_pre.py`), and two layouts started together have failed on it.
 
-Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/`, all at once, and `make datasheet` on the top level's run, and prints `signoff/pending`.
+Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lef` writes the LEF abstracts of the drawn cells, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout, its LEF abstracts and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/`, all at once, and `make datasheet` on the top level's run, and prints `signoff/pending`.
 
 ## Ports
 
@@ -234,13 +250,13 @@ Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitanc
 | Path | Contents |
 |---|---|
 | `circuit/` | One SPICE subcircuit per block (`pa_driver`, `pa_cell`, `pa_tank`, `pa_bias`, `pa_xfmr`), the generated straps `pa_straps` and the top level `jabex_pa` |
-| `layout/` | The layout scripts (one file a drawn cell, a shared module, a GDS comparison), their pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
+| `layout/` | The layout scripts (one file a drawn cell, a shared module, a GDS comparison), the LEF writer, their pictures, the finger merge of the extraction (by `m`) and the KLayout LVS flow |
 | `bench/` | ngspice decks (`psat`, `sparam`, `bias`, `noise`, `network`, `junctions`, `even_mode`, `ruggedness`, `enable`, `off_current`), the symmetry and model command benches, and the scripts that turn their tables into figures |
 | `model/` | The behavioural model: the nonlinear block's sweep, fits and compression (`amplifier.py`), the network as a linear multi-port (`network.py`), and the supply or drive for a wanted output power (`control.py`) |
 | `measure/` | Measurement code: ngspice batch runs and tables, fundamental and harmonic power, PAE, values at a waveform's peaks, device peaks of the stacks, the parting of the halves and cells, power in a resistor, the decay of a common-mode kick, the largest line that is not a harmonic, mixed-mode S-parameters, mu, settling, turn-on time from the fundamental period by period (`enable.py`), a deck's parameters and a bias shift (`supply.py`), network efficiency, differential and common-mode impedance, half differences, and the comparison of two netlists' runs |
 | `sizing/` | `gmid.py`, the gm/ID, on-resistance and charge sweeps behind the device sizes |
 | `signoff/` | The locked limits, the project's two configurations and the pending list |
-| `tests/` | pytest tests of `measure/`, `model/`, the finger merge and the equivalence comparison, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `tests/` | pytest tests of `measure/`, `model/`, the finger merge, the LEF writer and the equivalence comparison, with their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | The datasheet with its generator (`datasheet.py`), curves and generated tables, design notes (steady state, crossings), the design review table, the design failure notes and the layout pictures |
 
 ## Benches
