@@ -9,9 +9,10 @@ PYTHON := $(VENV)/bin/python3
 export PATH := $(VENV)/bin:$(PATH)
 
 CONFIG := signoff/jabex.toml
+DRAWN := pa_cell pa_driver pa_bias
 STAMP := build/.setup
 
-.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout merged extract lvs-klayout layout-png datasheet clean
+.PHONY: setup gmid test psat sparam bias noise junctions network model even_mode ruggedness signoff layout lef merged extract lvs-klayout layout-png datasheet clean
 
 setup: $(STAMP)
 
@@ -38,7 +39,7 @@ ruggedness: $(STAMP)
 junctions: $(STAMP)
 	signoff sim $(CONFIG) $@ --corner typ --schematic
 
-signoff: $(STAMP) gmid extract
+signoff: $(STAMP) gmid lef extract
 	signoff run signoff/pa_core.toml
 	signoff run $(CONFIG)
 
@@ -56,13 +57,15 @@ $(LAYOUT_STAMP): layout/requirements.txt
 layout: $(LAYOUT_STAMP)
 	$(LAYOUT_PYTHON) layout/draw.py
 
+# LEF abstracts of the drawn cells, under build/lef/
+lef: layout
+	$(LAYOUT_PYTHON) layout/lef.py $(DRAWN)
+
 # Magic's extraction with its identical single fingers merged into m-multiplied instances, so
 # that the power benches run in minutes. The whole amplifier is then simulated on Magic's own
 # netlist and on the merged one (operating point, S-parameters from 1 to 4 GHz at typ), and the
 # merge fails unless the two agree.
 EQUIVALENCE := build/equivalence
-
-DRAWN := pa_cell pa_driver pa_bias
 
 merged: $(STAMP) layout
 	signoff extract signoff/pa_core.toml $(DRAWN)
