@@ -145,7 +145,7 @@ def draw_driver(cells):
     record["vss"] = d.stack("M1", "M5", -edge - 4.0, t.vss[0], edge + 4.0, t.vss[1], pitch=(1.0, 1.0))
     for i in range(-7, 8):
         d.place(cells["tap_bus"], 10.0 * i - 4.0, -7.5)
-    d.pin("M1", "VSS", -3.0, t.vss[0], 3.0, t.vss[1])
+    d.pin("M5", "VSS", -3.0, t.vss[0], 3.0, t.vss[1])
 
     # substrate ties beside the quad, within 20 um of its active (LU.b), joined to the bus on M4
     for sign in (-1, 1):
@@ -242,7 +242,7 @@ def draw_driver_drains(d, cells):
     d.place(cells["rppd_load"], -x_load, t.load_y)
     d.place(cells["rppd_load"], x_load, t.load_y, mirror=True)
     counts["vdd"] = d.stack("M1", "M5", -t.side[1], t.vdd[0], t.side[1], t.vdd[1], pitch=(1.0, 1.0))
-    d.pin("M1", "VDD", -3.0, t.vdd[0], 3.0, t.vdd[1])
+    d.pin("M5", "VDD", -3.0, t.vdd[0], 3.0, t.vdd[1])
     d.pin("M5", "OUTN", -t.side[1], t.drain_top[0], -t.side[0], t.drain_top[1])
     d.pin("M5", "OUTP", t.side[0], t.drain_top[0], t.side[1], t.drain_top[1])
     return counts
@@ -289,7 +289,7 @@ def driver_straps(record):
         for k, x in enumerate(driver_stripes(-t.tail_gap - t.tail_width, 116, t.tail_pitch)):
             if k % 2 == 0:
                 taps.append((sign * x, 1 / 116))
-    # the pins are on M1 and the upper layers of each bus are left out, so these are upper bounds
+    # each bus is counted on its M1 alone, although it is a full M1 to M5 stack, so these are upper bounds
     height = t.vss[1] - t.vss[0]
     vss = stripes + ladder(taps, 0.0, SHEET["M1"], height)
     inner_edge = t.channel + t.unit_width / 2 - 5.0
