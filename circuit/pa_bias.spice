@@ -116,14 +116,4 @@ XMbnoff VBN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMpbin VBIN P VDD VDD sg13_lv_pmos w=400u l=1u ng=80 $ one I_unit, 27 uA/um in the replica
 XMbin VBIN VBIN VSS VSS sg13_lv_nmos w=5u l=0.13u ng=1 $ one finger of the input pair
 XMbinoff VBIN ENB VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
-
-* wire load
-XCw1 VGP VSS cparasitic c=5f
-XCw2 VGN VSS cparasitic c=3f
-XCw3 G VSS cparasitic c=3f
-XCw4 P VSS cparasitic c=10f
-XCw5 T VSS cparasitic c=10f
-XCw6 VB VSS cparasitic c=20f
-XCw7 VBN VSS cparasitic c=20f
-XCw8 VBIN VSS cparasitic c=20f
 .ends pa_bias

@@ -7,6 +7,7 @@ layout/shared.py. Needs $PYTHON_EXE (KLayout's module and gdstk).
 
 import sys
 
+import pa_bias
 import pa_cell
 import pa_driver
 from shared import ROOT, STRAPS, LayoutError, write_straps
@@ -17,6 +18,7 @@ def main():
     driver = pa_driver.draw()
     write_straps(cell, driver)
     print(f"wrote {STRAPS.relative_to(ROOT)}")
+    pa_bias.draw()
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ def picture(root, cell, width):
 
 
 try:
-    for name, pixels in (("pa_cell", 1000), ("pa_driver", 900)):
+    for name, pixels in (("pa_cell", 1000), ("pa_driver", 900), ("pa_bias", 900)):
         picture(root, name, pixels)  # noqa: F821  root comes from -rd
 except (RuntimeError, NameError) as error:
     print(f"pa_png: {error}", file=sys.stderr)
