@@ -52,8 +52,8 @@ $(LAYOUT_STAMP): layout/requirements.txt
 	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
 	@mkdir -p build && touch $@
 
-# One file a drawn cell (layout/pa_cell.py, layout/pa_driver.py), what they share in layout/shared.py;
-# layout/draw.py draws them all and writes circuit/pa_straps.spice
+# One file a drawn cell (layout/pa_cell.py, layout/pa_driver.py, layout/pa_bias.py), what they
+# share in layout/shared.py; layout/draw.py draws them all and writes circuit/pa_straps.spice
 layout: $(LAYOUT_STAMP)
 	$(LAYOUT_PYTHON) layout/draw.py
 

@@ -15,7 +15,7 @@ PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 RUN_LVS = PDK / "libs.tech" / "klayout" / "tech" / "lvs" / "run_lvs.py"
 NETGEN_SETUP = PDK / "libs.tech" / "netgen" / "ihp-sg13g2_setup.tcl"
 OUT = ROOT / "build" / "lvs_klayout"
-CELLS = ("pa_cell", "pa_driver")
+CELLS = ("pa_cell", "pa_driver", "pa_bias")
 TIMEOUT = 900
 
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos")
