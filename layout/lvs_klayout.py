@@ -23,6 +23,8 @@ RESISTORS = ("rppd", "rhigh", "rsil")
 TAPS = ("ptap1", "ntap1")
 # Written by KLayout but fixed by w and l (MIM area and perimeter, resistor contact spacing)
 DERIVED = re.compile(r"\s(A|P|ps)=\S+", re.I)
+# ngspice's end-of-line comment, which the schematics use for the reasons beside their sizes
+INLINE_COMMENT = re.compile(r"\s\$\s.*$")
 
 
 class LvsError(Exception):
@@ -85,14 +87,49 @@ def layout_netlist(path, cell):
     def rename(card):
         name, *rest = card.split()
         return " ".join([name] + [merged.get(word, word) for word in rest])
-    return "\n".join([header] + [rename(card) for card in devices] + [".ENDS"]) + "\n"
+
+    # a dummy at the end of a matched row has every terminal on one net and is left out, as
+    # Magic's LVS leaves it out
+    kept = []
+    for card in map(rename, devices):
+        words, _ = words_and_values(card)
+        if len(set(words[1:-1])) > 1:
+            kept.append(card)
+    return "\n".join([header] + kept + [".ENDS"]) + "\n"
+
+
+def series_merged(resistors, keep):
+    """Chains of equal resistors in series merged into one of their summed length.
+
+    KLayout's extraction merges such a chain (the bias's reference string), so the schematic's
+    string is merged the same way before netgen sees it. A node is inside a chain when exactly
+    two resistors of one model, width and substrate meet there and nothing else does.
+    """
+    resistors = [dict(item) for item in resistors]
+    while True:
+        touching = {}
+        for index, item in enumerate(resistors):
+            for node in item["ends"]:
+                touching.setdefault(node, []).append(index)
+        inner = next((node for node, users in touching.items()
+                      if node not in keep and len(users) == 2 and users[0] != users[1]
+                      and all(resistors[i]["kind"] == resistors[users[0]]["kind"] for i in users)), None)
+        if inner is None:
+            return resistors
+        first, second = (resistors[i] for i in touching[inner])
+        outer = [node for node in first["ends"] + second["ends"] if node != inner]
+        first["ends"], first["l"] = outer, first["l"] + second["l"]
+        resistors.remove(second)
 
 
 def schematic_netlist(path, cell):
     """The schematic's kit instances written as the element cards that KLayout writes."""
     header, body = subcircuit(cards(path.read_text()), cell)
     lines = [header]
+    resistors = []
+    others = set()
     for card in body:
+        card = INLINE_COMMENT.sub("", card)
         words, values = words_and_values(card)
         name, model = words[0], words[-1].lower()
         if name.lower().startswith(".param"):
@@ -101,20 +138,31 @@ def schematic_netlist(path, cell):
             raise LvsError(f"only kit instances are expected in {cell}: {card}")
         nodes = words[1:-1]
         multiple = int(value(values.get("m", "1")))
+        if model not in RESISTORS:
+            others.update(nodes)
         if MOS.fullmatch(model):
             width = value(values["w"]) * multiple
             lines.append(f"M{name[1:]} {' '.join(nodes)} {model} L={value(values['l']):g} W={width:g}")
         elif model in RESISTORS:
+            if len(nodes) != 3:
+                raise LvsError(f"expected two ends and a substrate: {card}")
+            width = value(values["w"])
+            kind = (model, width, nodes[2], values.get("b", "0"))
             for index in range(multiple):
-                lines.append(f"R{name[1:]}_{index} {' '.join(nodes)} {model} "
-                             f"w={value(values['w']):g} l={value(values['l']):g} "
-                             f"b={values.get('b', '0')} m=1")
+                resistors.append({"name": f"R{name[1:]}_{index}", "ends": nodes[:2], "kind": kind,
+                                  "l": value(values["l"])})
         elif model == "cap_cmim":
             for index in range(multiple):
                 lines.append(f"C{name[1:]}_{index} {' '.join(nodes)} {model} "
                              f"w={value(values['w']):g} l={value(values['l']):g}")
         else:
             raise LvsError(f"no element form for {model} in {cell}")
+
+    ports = set(header.split()[2:])
+    for item in series_merged(resistors, ports | others):
+        model, width, substrate, bend = item["kind"]
+        lines.append(f"{item['name']} {' '.join(item['ends'])} {substrate} {model} "
+                     f"w={width:g} l={item['l']:g} b={bend} m=1")
     return "\n".join(lines + [".ENDS"]) + "\n"
 
 
