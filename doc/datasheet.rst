@@ -37,9 +37,9 @@ corners below, and over the supply points, mismatch samples, band points and loa
 row has them. Rows under drive that name no frequency are at 2.400 GHz. For a row over the band,
 Typ is the typical corner at the band centre (2.4417 GHz), and rows with several other points at
 the typical corner leave Typ empty. Rows marked "extracted core" are transistor-level simulations
-of the whole amplifier, in which the drawn ``pa_cell`` and ``pa_driver`` come from their layout
-extraction with the strap resistance of the layout, and the interstage inductors, the
-transformers and the bias from their schematics. The drawn cells' netlist is Magic's extraction
+of the whole amplifier, in which the drawn ``pa_cell``, ``pa_driver`` and ``pa_bias`` come from
+their layout extraction with the strap resistance of the layout, and the interstage inductors and
+the transformers from their schematics. The drawn cells' netlist is Magic's extraction
 with its identical fingers merged by ``m``, which ``make extract`` shows equal to Magic's own
 netlist. Rows marked "model" come from the behavioural model described below.
 
@@ -291,9 +291,12 @@ at typ.
 Layout
 ------
 
-The drawn core is one power cell and the driver. Each is symmetric about its vertical axis, the
-two common-source halves of the cell are interleaved, and the drains leave on TopMetal2 at the
-top edge towards the transformer.
+The drawn core is one power cell, the driver and the bias. The cell and the driver are symmetric
+about their vertical axes, the two common-source halves of the cell are interleaved, and the
+drains leave on TopMetal2 at the top edge towards the transformer. In the bias the constant-gm
+pair and the large PMOS mirrors are in common centroid, and the reference string is a row of
+``rppd`` units with a dummy at each end. ``make lef`` writes a LEF abstract of each cell (CLASS
+BLOCK, pins on their own metal, obstructions over the rest).
 
 .. list-table::
    :header-rows: 1
@@ -309,6 +312,10 @@ top edge towards the transformer.
      - 200 x 156 um
      - .. image:: pa_driver_layout.png
           :width: 200px
+   * - pa_bias
+     - 162 x 115 um
+     - .. image:: pa_bias_layout.png
+          :width: 160px
 
 The pictures are drawn by ``layout/pa_png.py`` from the GDS that ``make layout`` writes,
 and ``make datasheet`` redraws them with the curves. The hold-down of each stack (an hv pmos and
@@ -319,8 +326,8 @@ Limitations
 -----------
 
 The transformers and the interstage inductors are ideal inductors with series loss, coupled with k
-= 0.6 and Q = 8, because the kit has no inductor model. They, the bias and the top-level wiring
-are schematics with estimated wire loads, and only the cell and the driver are drawn. The
+= 0.6 and Q = 8, because the kit has no inductor model. They and the top-level wiring are
+schematics with estimated wire loads, and only the cell, the driver and the bias are drawn. The
 interstage inductors carry an estimate of a spiral's self-capacitance, and their Q is held at 8 at
 every temperature. PAE at the typical corner is about 33 %, under the 35 % stretch goal. The third
 harmonic is -28.7 dBm at fast_cold and 2.400 GHz, over the -30 dBm spurious limit, and the

@@ -32,7 +32,7 @@ ROLES = {
         "VDD": "power", "VSS": "ground",
     },
     "pa_bias": {
-        "EN": "input", "VB": "output", "VBN": "output", "VBIN": "output",
+        "EN": "logic", "VB": "output", "VBN": "output", "VBIN": "output",
         "VDD": "power", "VDD_PA": "power", "VSS": "ground",
     },
 }
@@ -40,6 +40,7 @@ ROLES = {
 # DIRECTION and USE of each role
 LEF_ROLE = {
     "input": ("INPUT", "ANALOG"),
+    "logic": ("INPUT", "SIGNAL"),
     "output": ("OUTPUT", "ANALOG"),
     "inout": ("INOUT", "ANALOG"),
     "power": ("INOUT", "POWER"),

@@ -99,7 +99,7 @@ RFIN_N --+                      +--[pa_cell B]-- DPB/DNB --[ T2 primary ]   \___
 EN ------------[pa_bias]-- VBN, VBIN (driver tail and input), VB (common-source gates)
 ```
 
-Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell and the driver are drawn (`layout/pa_cell.py`, `layout/pa_driver.py`), and every bench simulates their extraction.
+Everything here is transistor level on the kit's devices. The transformers and the interstage inductors are the only ideal elements, because the kit has no inductor model. The power cell, the driver and the bias are drawn (`layout/pa_cell.py`, `layout/pa_driver.py`, `layout/pa_bias.py`), and every bench simulates their extraction. Only the inductors and transformers, with the capacitors and resistors around them (`pa_tank`, `pa_xfmr`), and the routes between the blocks stay schematic.
 
 ### Power cells
 
@@ -147,14 +147,19 @@ A radio sets its output power per packet, and for a saturated stage the usual co
 
 ### Drawn core
 
-`layout/pa_cell.py` and `layout/pa_driver.py` draw `pa_cell` and `pa_driver` from the kit's PCells with gdstk, one file a cell; `layout/shared.py` holds the kit's layers, PCell calls, the strap arithmetic and the writing of `circuit/pa_straps.spice`, and `make layout` runs `layout/draw.py`, which draws them all. When the script became one file a cell, `layout/xor_gds.py` compared the GDS of both cells before and after: the XOR of every layer was empty and the labels the same. Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 407 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
+`layout/pa_cell.py`, `layout/pa_driver.py` and `layout/pa_bias.py` draw the three transistor blocks from the kit's PCells with gdstk, one file a cell. `layout/shared.py` holds the kit's layers, the PCell calls, the strap arithmetic and the writing of `circuit/pa_straps.spice`, and `make layout` runs `layout/draw.py`, which draws them all. When the script became one file a cell, `layout/xor_gds.py` compared the GDS of `pa_cell` and `pa_driver` before and after: the XOR of every layer was empty and the labels the same. Since then only the pin shapes of the driver's VDD and VSS have moved, from Metal1 to Metal5 at the top of the same bus stacks, so that a router reaches them from above (the XOR shows those two pin shapes and labels and nothing else). Each cell is symmetric about its vertical axis. In `pa_cell` the common-source units of the two halves are interleaved column by column (15 units of 8 fingers per side), each under two cascode units, and the drains leave on TopMetal2 at the top edge towards the transformer. The driver pair is a cross-coupled quad. The cells measure 407 x 320 um and 200 x 156 um, and most of `pa_cell` is the cascode gate's bypass.
 
 | Cell | Picture |
 |---|---|
 | pa_cell | ![pa_cell](doc/pa_cell_layout.png) |
 | pa_driver | ![pa_driver](doc/pa_driver_layout.png) |
+| pa_bias | ![pa_bias](doc/pa_bias_layout.png) |
 
 The pictures are made by `make layout-png` from the GDS that `make layout` writes.
+
+`pa_bias` measures 162.0 x 115.1 um. The four large PMOS mirrors (XMpp, XMpbn and XMpbin of 80 fingers, XMpvb of 96) share one n-well at the upper left, as eight rows of 40 or 48 fingers in the order pbn, pbin, pp, pvb, pvb, pp, pbin, pbn, so that all four have one centroid. VB's drain straps face those of P rather than another bias output, which keeps VB to VBIN at 0.02 fF (13.5 fF in the first row order). Under them the core's PMOS mirror (XMp1, XMp2, XMpg) is one interdigitated row, A B C C B A between two dummies, and below that the constant-gm pair is a common-centroid row of 4/2 um units (XMn2 half, XMn1, XMn2 half, a dummy at each end), with the start-up, enable and output devices on either side and the VB replica (XMvbh, XMvbl) at the right end, next to the string. The 8.4 pF VB capacitor fills the upper right. The reference string is five rows of eleven `rppd` units in series along the bottom, with a dummy unit at each end, and the core resistor beside it. Every dummy has its terminals on one supply, which LVS leaves out.
+
+The bias's extraction holds 105 fF on VB, 75 fF on VBN and 73 fF on VBIN inside the block, against the 20 fF that the schematic estimated for each. The routes to the other blocks are in no extraction, so `jabex_pa` keeps an estimate for each: 70 fF on VB for about 400 um to each tank's centre tap and 20 fF each on VBN and VBIN for about 200 um to the driver, on 2 um of Metal3 at 86 aF/um (the Metal3 area and perimeter capacitance of the kit's Magic extraction rules). The block's own row, `bias_block_settle` in `signoff/pa_core.toml`, simulates Magic's extraction of the bias alone (`bench/bias_block.sp`), with its outputs loaded as in the amplifier: both tanks' centre taps and the four common-source stacks on VB, the driver's 230-unit tail on VBN, its input pair, terminations and capacitors on VBIN, and the routes' estimates. The 50 kohm hold-down gates on VB are left out (about 15 fF behind 50 kohm each).
 
 `make lef` writes the LEF abstract of each drawn cell to `build/lef/` with `layout/lef.py`, for the floor plan of a chip that places them. Each is a CLASS BLOCK macro as large as the cell's GDS bounding box. The LEF keeps the GDS coordinates, and its ORIGIN moves the lower-left corner to the placement point, because the cells are drawn about their vertical axis. A pin is made of the pin shapes (datatype 2) in the top cell that carry its label. Every other piece of metal, from Metal1 to TopMetal2, lies under an OBS, with the pins left uncovered on their own layer. Gaps in the metal narrower than a wire of that layer with its spacing on both sides are filled into the OBS, which then takes about a third fewer rectangles. The port directions are listed in `layout/lef.py`, and signoff's lef check compares both abstracts with their layouts.
 
@@ -169,8 +174,13 @@ The pictures are made by `make layout-png` from the GDS that `make layout` write
 | pa_driver | OUTP, OUTN | output | analog | Metal5 |
 | pa_driver | VBN | input | analog | Metal2 |
 | pa_driver | VBIN | input | analog | TopMetal2 |
-| pa_driver | VDD | inout | power | Metal1 |
-| pa_driver | VSS | inout | ground | Metal1 |
+| pa_driver | VDD | inout | power | Metal5 |
+| pa_driver | VSS | inout | ground | Metal5 |
+| pa_bias | EN | input | signal | Metal3 |
+| pa_bias | VB | output | analog | TopMetal1 |
+| pa_bias | VBN, VBIN | output | analog | Metal4 |
+| pa_bias | VDD, VDD_PA | inout | power | Metal3 |
+| pa_bias | VSS | inout | ground | Metal1 |
 
 The extraction that signoff simulates is capacitance only, so the script also computes the resistance of every drain, source and supply strap and its via stack from the kit's sheet and via resistances (SG13G2 Process Specification, sections 2.13 and 2.14) and writes it as the kit's `Rparasitic` wire resistors into `circuit/pa_straps.spice`, a generated file that `jabex_pa` places between the drawn cells and the transformer and ground. Magic's resistance extraction stays off, so the straps are counted once.
 
@@ -183,7 +193,7 @@ The extraction that signoff simulates is capacitance only, so the script also co
 | pa_driver VSS | 0.182 |
 | pa_driver VDD | 0.132 |
 
-Magic writes every finger of the drawn cells as a device of its own, 840 in `pa_cell` and 326 in `pa_driver`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals in order, width, length and each junction area and perimeter) into instances of `m` single fingers, 16 in `pa_cell` and 14 in `pa_driver`, and keeps every capacitor. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. In the run behind the results they agreed within 7.8e-7 % and 6.6e-8 dB, and an `ng` merge of the same layout fails the check by 6.1 dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
+Magic writes every finger of the drawn cells as a device of its own, 842 transistors in `pa_cell`, 326 in `pa_driver` and 398 in `pa_bias`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals in order, width, length and each junction area and perimeter) into instances of `m` single fingers, 18 in `pa_cell`, 14 in `pa_driver` and 61 in `pa_bias`, and keeps every resistor and capacitor. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. With the drawn bias merged too (`make extract` at commit 8198061) they agreed within 2.1e-5 % and 1.9e-6 dB, and an `ng` merge of the same layout fails the check by 6.1 dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts both cells with the kit's KLayout LVS script and compares them with their schematics in netgen.
 
 The first drawn core was signed off on a merge into ten-finger instances (`ng=10`), which is not the drawn circuit. The kit's lv model divides its outer fringe capacitance by `ng`, so that merge lost about a third of the common-source gate capacitance, and its figures (19.24 dB of gain and 18.79 dBm at typ, 16.30 dBm and 25.2 % at slow_hot) were 5.4 dB and 3.3 dB better than the drawn core gave with the same tuning. `doc/failures/finger_merge.rst` has the record. Every figure in this README and the datasheet now comes from the `m` merge.
 
@@ -230,7 +240,7 @@ make layout extract psat
 make test
 ```
 
-Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. Run one layout at a time on a machine: the kit's PCell library writes its via-stack code to a fixed file in `/tmp` (`via_stack_code_pre.py`), and two layouts started together have failed on it.
+Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. The kit's PCell library writes its via-stack code to a fixed file name in the temporary folder as it is imported (`via_stack_code_pre.py`), and two layouts started together once failed on it, so `layout/shared.py` imports the library with a temporary folder of the run's own. Two layouts can then run at once, as they do in CI when a planted fault rebuilds the layout beside another configuration's run.
 
 Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lef` writes the LEF abstracts of the drawn cells, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout, its LEF abstracts and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/`, all at once, and `make datasheet` on the top level's run, and prints `signoff/pending`.
 
