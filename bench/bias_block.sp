@@ -2,7 +2,9 @@
 .include circuit/pa_tank.spice
 
 .param en_init=1
-.options method=gear reltol=1e-4
+* abstol 10 pA: with every common-source device off at -40 C the default 1 pA stopped the
+* slow_cold run on a time step too small 50 ns into the EN-low part
+.options method=gear reltol=1e-4 abstol=1e-11
 
 Vdd VDD 0 {vdd}
 Vpa VDD_PA 0 {vdd_pa}
