@@ -4,7 +4,7 @@
 .param en_init=1
 * Bottom of the VDD_PA control range. bench/model.py and doc/datasheet.py read it from here.
 .param vdd_pa_ref=1.5 vdd_pa_low=1.05
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 Vdd VDD 0 {vdd}
 Vpa VDD_PA 0 {vdd_pa}

@@ -29,7 +29,7 @@ Rk2 kick xdut.dna 1k
 Rk3 kick xdut.dpb 1k
 Rk4 kick xdut.dnb 1k
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames

@@ -132,7 +132,7 @@ Ren en_drv EN 1k
 XDUT RFIN_P RFIN_N RFOUT EN VDD VDD_PA 0 jabex_pa
 Rload RFOUT 0 50
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames

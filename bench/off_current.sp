@@ -1,7 +1,7 @@
 * Jabex supply current with EN low
 .include circuit/jabex_pa.spice
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 
 Vvdd VDD 0 {vdd}
 Vvdd_pa VDD_PA 0 {vdd_pa}

@@ -19,7 +19,9 @@ Ren en_drv EN 1k
 XDUT RFIN_P RFIN_N RFOUT EN VDD VDD_PA 0 jabex_pa
 Rload RFOUT 0 50
 
-.options method=gear reltol=1e-4
+* KLU: the drawn bias's extraction couples many of its nets, and ngspice's default solver then
+* took 2.3 times as long per run. KLU gives the same figures (.noise stays on the default solver).
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames

@@ -31,7 +31,7 @@ Rload RFOUT load_r {rl}
 Lload load_r load_l {ll}
 Cload load_l 0 {cl}
 
-.options method=gear reltol=1e-4
+.options klu method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames

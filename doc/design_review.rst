@@ -380,8 +380,18 @@ unless a row says otherwise.
      - The drawn bias loses its wire loads, but its routes to the other blocks are in no
        extraction.
      - minor
-     - The routes keep their wire loads in ``jabex_pa``.
-     - Not built yet (the drawn bias).
+     - The routes keep estimated wire loads in ``jabex_pa``: 70 fF on VB (about 400 um to each
+       tank's centre tap) and 20 fF each on VBN and VBIN (about 200 um to the driver), on 2 um
+       of Metal3 at 86 aF/um. The bias's own row, ``bias_block_settle`` in
+       ``signoff/pa_core.toml``, simulates Magic's extraction of the bias alone with its outputs
+       loaded as in the amplifier (``bench/bias_block.sp``: both tanks and the four
+       common-source stacks on VB, the driver's tail on VBN, its input pair, terminations and
+       capacitors on VBIN, and the same route estimates).
+     - ``signoff run signoff/pa_core.toml`` at commit feaaa1c, SIGNOFF PASS:
+       bias_block_settle met at every corner, under 0.00001 %, and the planted
+       ``startup_open_block`` fault fails it (100 % at typ). In the top level's run at the
+       same commit every bench simulates the bias's extraction with the route estimates, and
+       bias_settle is met, at most BIAS_SETTLE.
    * - 9
      - The ring's DC power, about 560 mW at the top of both supplies, is over 400 mW.
      - minor

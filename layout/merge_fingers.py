@@ -8,6 +8,10 @@ from collections import OrderedDict
 # Only fingers that are the same in every respect, terminals and junction areas included, share
 # an instance, and the instance is m single fingers. Never ng: the kit's lv model divides its
 # outer fringe capacitance (cfrw) by ng, so an ng merge drops most of that gate capacitance.
+# The kit's transistor is one symmetric PSP device, so a finger drawn the other way round is the
+# same finger with drain and source exchanged along with their junction areas and perimeters, and
+# each finger is written with its drain and source in one order before it is grouped. A dummy
+# with all four terminals on one net carries no current and no charge, and is left out.
 MOS = re.compile(r"sg13_(lv|hv)_[np]mos", re.I)
 NUMBER = re.compile(r"([-+0-9.eE]+)(meg|[tgkmunpfa]?)$", re.I)
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
@@ -56,6 +60,13 @@ def merge(lines):
         words = line.split()
         if words and words[0][0] in "Xx" and any(MOS.fullmatch(word) for word in words[1:6]):
             _, drain, gate, source, body, model, values = finger(line)
+            if drain == gate == source == body:
+                continue
+            if source < drain:
+                drain, source = source, drain
+                values = dict(values)
+                values["ad"], values["as"] = values["as"], values["ad"]
+                values["pd"], values["ps"] = values["ps"], values["pd"]
             others = tuple(sorted((key, value) for key, value in values.items()
                                   if key not in GEOMETRY + ("ng", "m")))
             key = (model, drain, gate, source, body,

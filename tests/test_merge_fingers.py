@@ -36,17 +36,44 @@ def test_identical_fingers_become_one_instance_of_m_single_fingers():
     assert values["pre_layout"] == "0"
 
 
-def test_a_finger_drawn_the_other_way_round_keeps_its_own_areas():
+def test_a_finger_drawn_the_other_way_round_exchanges_its_areas_with_its_terminals():
     nodes, values = instances()[1]
-    assert nodes == ["S", "G", "D", "B", "sg13_hv_nmos"]
+    assert nodes == ["D", "G", "S", "B", "sg13_hv_nmos"]
     assert values["m"] == "1"
-    assert merge_fingers.number(values["as"]) == pytest.approx(3.4e-12)
+    assert merge_fingers.number(values["ad"]) == pytest.approx(3.4e-12)
+    assert merge_fingers.number(values["pd"]) == pytest.approx(20.68e-6)
+    assert merge_fingers.number(values["as"]) == pytest.approx(1.9e-12)
+    assert merge_fingers.number(values["ps"]) == pytest.approx(10.38e-6)
+
+
+def test_a_reversed_finger_with_the_same_areas_joins_the_others():
+    lines = merge_fingers.merge([
+        ".subckt cell D G S B",
+        "X0 D G S B sg13_hv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.45u",
+        "X1 S G D B sg13_hv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.45u",
+        ".ends cell",
+    ])
+    merged = [instance(line) for line in lines if line.startswith("XM")]
+    assert len(merged) == 1
+    nodes, values = merged[0]
+    assert nodes == ["D", "G", "S", "B", "sg13_hv_nmos"] and values["m"] == "2"
     assert merge_fingers.number(values["ad"]) == pytest.approx(1.9e-12)
+
+
+def test_a_dummy_with_every_terminal_on_one_net_is_left_out():
+    lines = merge_fingers.merge([
+        ".subckt cell D G S B",
+        "X0 B B B B sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u",
+        "X1 D G S B sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u",
+        ".ends cell",
+    ])
+    merged = [instance(line) for line in lines if line.startswith("XM")]
+    assert [nodes for nodes, _ in merged] == [["D", "G", "S", "B", "sg13_lv_nmos"]]
 
 
 def test_other_models_and_sizes_stay_apart():
     nodes, values = instances()[2]
-    assert nodes == ["S", "G", "B", "B", "sg13_lv_nmos"]
+    assert nodes == ["B", "G", "S", "B", "sg13_lv_nmos"]
     assert values["m"] == "1" and values["l"] == "0.13u"
     assert len(instances()) == 3
 
