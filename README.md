@@ -193,7 +193,7 @@ The extraction that signoff simulates is capacitance only, so the script also co
 | pa_driver VSS | 0.182 |
 | pa_driver VDD | 0.132 |
 
-Magic writes every finger of the drawn cells as a device of its own, 842 transistors in `pa_cell`, 326 in `pa_driver` and 398 in `pa_bias`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals, width, length and each junction area and perimeter) into instances of `m` single fingers, 10 in `pa_cell`, 7 in `pa_driver` and 38 in `pa_bias`, and keeps every resistor and capacitor. The kit's transistor is one symmetric PSP device, so a finger drawn the other way round is written with its drain and source exchanged together with their junction areas and perimeters before the fingers are grouped, and a dummy with every terminal on one net, which carries nothing, is left out. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. With the drawn bias the amplifier has 65 transistor instances in all, and a psat run at typ takes 61 s (before the orientation was normalised there were 111, and the run took 153 s with ngspice's default solver and 87 s with KLU, which every transient bench now uses; it gives the same figures). `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. With the drawn bias merged too and the orientation normalised (`make extract` at commit COMMIT_EXTRACT) they agreed within 2.3e-5 % and 2.1e-6 dB, and an `ng` merge of the same layout fails the check by 6.1 dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts the three cells with the kit's KLayout LVS script and compares them with their schematics in netgen, after leaving out the layout's shorted dummies and merging the schematic's series resistor strings as KLayout's extraction merges them.
+Magic writes every finger of the drawn cells as a device of its own, 842 transistors in `pa_cell`, 326 in `pa_driver` and 398 in `pa_bias`, and a psat run on that netlist did not finish in 15 minutes. `make extract` therefore merges the fingers that are the same in every respect (model, terminals, width, length and each junction area and perimeter) into instances of `m` single fingers, 10 in `pa_cell`, 7 in `pa_driver` and 38 in `pa_bias`, and keeps every resistor and capacitor. The kit's transistor is one symmetric PSP device, so a finger drawn the other way round is written with its drain and source exchanged together with their junction areas and perimeters before the fingers are grouped, and a dummy with every terminal on one net, which carries nothing, is left out. `m` multiplies the whole device in the kit's model, so the merged netlist is Magic's netlist with its copies counted. With the drawn bias the amplifier has 65 transistor instances in all, and a psat run at typ takes 61 s (before the orientation was normalised there were 111, and the run took 153 s with ngspice's default solver and 87 s with KLU, which every transient bench now uses; it gives the same figures). `make extract` shows it: it simulates the whole amplifier at typ once on Magic's own netlist and once on the merged one (the operating point, and the S-parameters from 1 to 4 GHz, `bench/equivalence.sp`), and fails if a supply current differs by more than 0.1 % or any mixed-mode S-parameter by more than 0.05 dB. With the drawn bias merged too and the orientation normalised (`make extract` at commit ec26591) they agreed within 2.3e-5 % and 2.1e-6 dB, and an `ng` merge of the same layout fails the check by 6.1 dB. `signoff/jabex.toml` names the merged netlist as the cells' extraction, and signoff checks that it matches the schematic and holds Magic's capacitance. The drawn core's own configuration, `signoff/pa_core.toml`, checks DRC and LVS, and runs the symmetry bench on Magic's extraction as it is. `make lvs-klayout` also extracts the three cells with the kit's KLayout LVS script and compares them with their schematics in netgen, after leaving out the layout's shorted dummies and merging the schematic's series resistor strings as KLayout's extraction merges them.
 
 The first drawn core was signed off on a merge into ten-finger instances (`ng=10`), which is not the drawn circuit. The kit's lv model divides its outer fringe capacitance by `ng`, so that merge lost about a third of the common-source gate capacitance, and its figures (19.24 dB of gain and 18.79 dBm at typ, 16.30 dBm and 25.2 % at slow_hot) were 5.4 dB and 3.3 dB better than the drawn core gave with the same tuning. `doc/failures/finger_merge.rst` has the record. Every figure in this README and the datasheet now comes from the `m` merge.
 
