@@ -161,7 +161,7 @@ The pictures are made by `make layout-png` from the GDS that `make layout` write
 
 The bias's extraction holds 105 fF on VB, 75 fF on VBN and 73 fF on VBIN inside the block, against the 20 fF that the schematic estimated for each. The routes to the other blocks are in no extraction, so `jabex_pa` keeps an estimate for each: 70 fF on VB for about 400 um to each tank's centre tap and 20 fF each on VBN and VBIN for about 200 um to the driver, on 2 um of Metal3 at 86 aF/um (the Metal3 area and perimeter capacitance of the kit's Magic extraction rules). The block's own row, `bias_block_settle` in `signoff/pa_core.toml`, simulates Magic's extraction of the bias alone (`bench/bias_block.sp`), with its outputs loaded as in the amplifier: both tanks' centre taps and the four common-source stacks on VB, the driver's 230-unit tail on VBN, its input pair, terminations and capacitors on VBIN, and the routes' estimates. The 50 kohm hold-down gates on VB are left out (about 15 fF behind 50 kohm each).
 
-`make lef` writes the LEF abstract of each drawn cell to `build/lef/` with `layout/lef.py`, for the floor plan of a chip that places them. Each is a CLASS BLOCK macro as large as the cell's GDS bounding box. The LEF keeps the GDS coordinates, and its ORIGIN moves the lower-left corner to the placement point, because the cells are drawn about their vertical axis. A pin is made of the pin shapes (datatype 2) in the top cell that carry its label. Every other piece of metal, from Metal1 to TopMetal2, lies under an OBS, with the pins left uncovered on their own layer. Gaps in the metal narrower than a wire of that layer with its spacing on both sides are filled into the OBS, which then takes about a third fewer rectangles. The port directions are listed in `layout/lef.py`, and signoff's lef check compares both abstracts with their layouts.
+`make lef` writes the LEF abstract of each drawn cell to `build/lef/` with `layout/lef.py`, for the floor plan of a chip that places them. Each is a CLASS BLOCK macro as large as the cell's GDS bounding box. The LEF keeps the GDS coordinates, and its ORIGIN moves the lower-left corner to the placement point, because the power cell and the driver are drawn about their vertical axis (the bias has its origin at that corner, ORIGIN 0 0). A pin is made of the pin shapes (datatype 2) in the top cell that carry its label. Every other piece of metal, from Metal1 to TopMetal2, lies under an OBS, with the pins left uncovered on their own layer. Gaps in the metal narrower than a wire of that layer with its spacing on both sides are filled into the OBS, which then takes about a third fewer rectangles. The port directions are listed in `layout/lef.py`, and signoff's lef check compares both abstracts with their layouts.
 
 | Cell | Pin | Direction | Use | Layer |
 |---|---|---|---|---|
