@@ -28,16 +28,18 @@ gmid: $(STAMP)
 test: $(STAMP)
 	$(PYTHON) -m pytest -q tests
 
+# Each bench target writes under build/bench/, so that it can run beside a sign-off of the same
+# configuration, whose folder is build/signoff/NAME
 psat sparam bias noise network model even_mode: $(STAMP)
-	signoff sim $(CONFIG) $@ --corner typ
+	signoff sim $(CONFIG) $@ --corner typ --out build/bench/$@
 
 # The 3:1 load's rows are at fast_cold, with both supplies at their maximum.
 ruggedness: $(STAMP)
-	signoff sim $(CONFIG) $@ --corner fast_cold
+	signoff sim $(CONFIG) $@ --corner fast_cold --out build/bench/$@
 
 # The bench probes devices by their schematic names, which extraction renumbers.
 junctions: $(STAMP)
-	signoff sim $(CONFIG) $@ --corner typ --schematic
+	signoff sim $(CONFIG) $@ --corner typ --schematic --out build/bench/$@
 
 signoff: $(STAMP) gmid lef extract
 	signoff run signoff/pa_core.toml
@@ -54,8 +56,14 @@ $(LAYOUT_STAMP): layout/requirements.txt
 
 # One file a drawn cell (layout/pa_cell.py, layout/pa_driver.py, layout/pa_bias.py), what they
 # share in layout/shared.py; layout/draw.py draws them all and writes circuit/pa_straps.spice
-layout: $(LAYOUT_STAMP)
+LAYOUT_DONE := build/.layout-done
+LAYOUT_SOURCES := layout/draw.py layout/shared.py $(DRAWN:%=layout/%.py)
+
+layout: $(LAYOUT_DONE)
+
+$(LAYOUT_DONE): $(LAYOUT_STAMP) $(LAYOUT_SOURCES)
 	$(LAYOUT_PYTHON) layout/draw.py
+	touch $@
 
 # LEF abstracts of the drawn cells, under build/lef/
 lef: layout
