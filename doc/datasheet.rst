@@ -44,7 +44,7 @@ with its identical fingers merged by ``m``, which ``make extract`` shows equal t
 netlist. Rows marked "model" come from the behavioural model described below.
 
 The generated tables and the curves of this datasheet are made by ``doc/datasheet.py``
-(``make datasheet``) from a plain ``signoff run`` of ``signoff/jabex.toml``, not from a release
+(``make datasheet``) from a plain ``signoff run`` of ``signoff/jabex.toml`` (at commit e6292fc for these figures), not from a release
 run. Every row of the specification passes in it. The project's own row ``harmonics`` is missed at
 one point and listed in ``signoff/pending`` (see the band below), and so is one planted-fault
 entry (``swapped_secondary``). The 35 % PAE stretch goal is missed. The first line of each generated table and the footer of each plot name the run that

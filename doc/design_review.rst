@@ -387,11 +387,11 @@ unless a row says otherwise.
        loaded as in the amplifier (``bench/bias_block.sp``: both tanks and the four
        common-source stacks on VB, the driver's tail on VBN, its input pair, terminations and
        capacitors on VBIN, and the same route estimates).
-     - ``signoff run signoff/pa_core.toml`` at commit feaaa1c, SIGNOFF PASS:
+     - ``signoff run signoff/pa_core.toml`` at commit e6292fc, SIGNOFF PASS:
        bias_block_settle met at every corner, under 0.00001 %, and the planted
-       ``startup_open_block`` fault fails it (100 % at typ). In the top level's run at the
-       same commit every bench simulates the bias's extraction with the route estimates, and
-       bias_settle is met, at most BIAS_SETTLE.
+       ``startup_open_block`` fault fails it (98.4 to 100.2 %). In ``signoff run
+       signoff/jabex.toml`` at the same commit every bench simulates the bias's extraction with
+       the route estimates, and bias_settle is met, at most 0.00011 % (slow_cold).
    * - 9
      - The ring's DC power, about 560 mW at the top of both supplies, is over 400 mW.
      - minor

@@ -8,16 +8,16 @@ Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm i
 |---|---|---|---|---|---|
 | function_typ | Psat at least 16 dBm, typical | 18.83 dBm | typ | extraction | met |
 | psat | Psat at least 16 dBm | 16.31 dBm | slow_hot | extraction | met |
-| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.76 dBm | typ, sample 3 | extraction | met |
+| psat_mismatch | Psat at least 16 dBm, 10 samples | 18.77 dBm | typ, sample 10 | extraction | met |
 | pae | PAE at least 22 % | 24.73 % | slow_hot | extraction | met |
 | pae_stretch | PAE at least 35 %, typical (stretch) | 33.25 % | typ | extraction | missed, gates nothing |
 | gain | small-signal gain at least 15 dB | 19.66 dB | slow_hot | extraction | met |
 | gain_p1db | gain at 1 dB compression at least 10 dB | 18.47 dB | slow_hot | model | met |
 | psat_spread | Psat spread at most 2.5 dB, -40 to 125 C | 0.90 dB | typ | model | met |
-| pdc | DC power at most 400 mW, typical | 272.01 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
+| pdc | DC power at most 400 mW, typical | 271.99 mW | typ, VDD 1.32 V, VDD_PA 1.65 V | extraction | met |
 | stability | mu above 1 (1.001) from 0.1 to 10 GHz | 1.0233 | slow_hot, at 0.1 GHz | extraction | met |
 | bias_settle | bias within 5 % 2 us after EN | 0.00011 % | slow_cold | extraction | met |
-| model_agreement | model against transistors within 0.5 dB | 0.127 dB | slow_cold | model | met |
+| model_agreement | model against transistors within 0.5 dB | 0.126 dB | slow_cold | model | met |
 | core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
 
 The project adds rows of its own:
@@ -28,7 +28,7 @@ The project adds rows of its own:
 | pae_supply_cross | PAE at least 22 % at slow_hot with each supply at either end of its range | 24.73 % | VDD 1.08 V, VDD_PA 1.35 V | met |
 | lv_stress | peak drain-source voltage of the lv devices at most 1.2 V | 1.040 V | fast_cold | met |
 | hv_stress | peak drain-source voltage of the hv devices at most 3.3 V | 2.612 V | fast_cold | met |
-| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 2.16 % | typ, sample 10 | met |
+| parting | drains' common mode against the differential swing in each cell, and the difference between the two cells, at most 5 %, 10 samples | 3.81 % | typ, sample 1 | met |
 | psat_band | Psat at least 16 dBm at 2.400, 2.4417 and 2.4835 GHz | 16.19 dBm | slow_hot, 2.4835 GHz | met |
 | pae_band | PAE at least 22 % at 2.400, 2.4417 and 2.4835 GHz | 23.32 % | slow_hot, 2.4835 GHz | met |
 | h2_band | second harmonic at RFOUT at most -40 dBc at 2.400, 2.4417 and 2.4835 GHz | -61.96 dBc | fast_cold, 2.4835 GHz | met |
@@ -42,14 +42,14 @@ The project adds rows of its own:
 | pc_agreement | model against transistors within 0.5 dB at VDD_PA 1.05 and 1.2 V, typ and slow_hot | 0.084 dB | slow_hot | met |
 | pc_pae | PAE at least 20 % at VDD_PA 1.2 V, typical | 28.57 % | typ | met |
 | enable_stress | lv drain-source voltage at most 1.2 V with EN low, through EN rising under drive, and with VDD_PA up before VDD, supplies at their maximum | 1.173 V | slow_hot | met |
-| off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.601 uA | typ | met |
+| off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.600 uA | typ | met |
 | off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit a590af3, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `.ci/run` on a clean clone of commit d47840a (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 27 minutes 20 seconds on 8 cores: 180 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction, the symmetry row and the layout fault), and a `values.csv` identical to the run behind the figures. The two configurations run at once there, and the top level's run takes about 19 minutes of it: the harmonic rows share the band's psat runs, and the enable bench (four corners, 3 to 4 minutes each), the supply sweep and its psat points, and the planted faults on the model are the additions. The clean-clone run before this work, of commit 1000861, took 6 minutes 33 seconds. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit e6292fc, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `signoff run signoff/pa_core.toml` at the same commit ended SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, the rows core_symmetry and bias_block_settle, and both planted faults). That run of the top level took 22.5 minutes on 8 cores (1111 s for the rows, 242 s for the faults). With the bias's extraction on ngspice's default solver it had taken 50 minutes (`doc/failures/bias_extraction_runtime.rst`). CI_SENTENCE `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
-The transistor rows simulate the whole amplifier, with the drawn `pa_cell` and `pa_driver` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank`, `pa_xfmr` and `pa_bias` from their schematics. signoff marks those rows "on the schematic" because three blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The merged netlist draws mismatch once per `m` group. The kit scales an instance's threshold and mobility draws (`delvto`, `factuo`) by 1/sqrt(m w l), so one draw for a group has the spread of the group's fingers drawn one by one. The width and length draws (`dw`, `dl`, 4 nm and 2 nm) are absolute and not scaled, so the fingers of a group share one, as the fingers of any single instance of that width do. The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat --samples 10` at each corner and its supplies, commit 69da47a): 16.41 to 16.49 dBm with `parting_pct` at most 3.38 % at slow_hot, and 20.25 to 20.33 dBm with at most 2.84 % at fast_cold.
+The transistor rows simulate the whole amplifier, with the drawn `pa_cell`, `pa_driver` and `pa_bias` from their extraction (Magic's, with its identical fingers merged by `m`, see the drawn core below) and `pa_tank` and `pa_xfmr`, the inductors and transformers with their capacitors and resistors, from their schematics. signoff marks those rows "on the schematic" because those two blocks have no layout. The model rows come from the `model` bench (see the model below), whose block runs simulate the same netlists. Each row shows its worst corner, and every run writes the full table to `build/signoff/jabex/spec/values.csv`. The two stress limits are the operating voltages of the thin and thick gate oxides (SG13G2 Process Specification, section 1). The merged netlist draws mismatch once per `m` group. The kit scales an instance's threshold and mobility draws (`delvto`, `factuo`) by 1/sqrt(m w l), so one draw for a group has the spread of the group's fingers drawn one by one. The width and length draws (`dw`, `dl`, 4 nm and 2 nm) are absolute and not scaled, so the fingers of a group share one, as the fingers of any single instance of that width do. Since the merge puts the fingers drawn the other way round into the same group as the rest, a group holds up to twice as many fingers and the cells draw fewer independent width and length errors, and the parting figure at typ went from 2.16 % to 3.81 % (the limit is 5 %). The 10 mismatch samples were also run once at slow_hot and at fast_cold, outside CI (`signoff sim ... psat --samples 10` at each corner and its supplies, commit 69da47a): 16.41 to 16.49 dBm with `parting_pct` at most 3.38 % at slow_hot, and 20.25 to 20.33 dBm with at most 2.84 % at fast_cold.
 
 ### Schematic against extraction
 
@@ -221,13 +221,14 @@ At typ the model's Psat is 19.00, 18.73 and 18.10 dBm at -40, 27 and 125 C, a sp
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | not caught by gain_p1db, and listed in `signoff/pending`: the model's gain falls to -316 to -330 dB at typ, slow_hot and slow_cold, but at fast_cold its sweep shows no 1 dB fall and the model gives no value |
-| swapped_secondary_gain | the same patch | gain at every corner, -230 to -221 dB |
-| cout_decade | the series output capacitor drawn at a tenth of its area, 11.1 um square for 35.13 um (`tests/faults/cout_decade.patch`) | gain_p1db at every corner, 2.3 to 2.7 dB: about 0.2 pF in series with the load |
-| startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP (`tests/faults/startup_open.patch`) | bias_settle at every corner, 98.3 to 100.2 %: the core stays in its zero-current state |
+| swapped_secondary | T2's secondary connected the other way round, so its dots are reversed (`tests/faults/swapped_secondary.patch`) | not caught by gain_p1db, and listed in `signoff/pending`: the model's gain falls to -310 to -319 dB at three corners, but at slow_cold its sweep shows no 1 dB fall and the model gives no value |
+| swapped_secondary_gain | the same patch | gain at every corner, -251 to -242 dB |
+| cout_decade | the series output capacitor drawn at a tenth of its area, 11.1 um square for 35.13 um (`tests/faults/cout_decade.patch`) | gain_p1db at every corner, 2.27 to 2.72 dB: about 0.2 pF in series with the load |
+| startup_open | the start-up injector's gate on VGN, the gate of the sense device beside it, rather than SUP, in the drawn bias and its schematic alike, so that the extraction carries it (`tests/faults/startup_open.patch`, rebuilt by `make merged`) | bias_settle at every corner, 98.4 to 100.2 %: the core stays in its zero-current state |
+| startup_open_block | the same patch, in `signoff/pa_core.toml` (rebuilt by `make layout`) | bias_block_settle at every corner, 98.4 to 100.2 % |
 | drain_via | the via stack of one drain strap of `pa_cell` left out (`tests/faults/drain_via.patch`) | LVS of pa_cell in `signoff/pa_core.toml` |
 
-Under swapped_secondary the two cells are exactly alike in the simulation, so their outputs cancel to rounding error, and what the model reads is that error. Earlier sign-offs caught it on gain_p1db because the error happened to fall by 1 dB somewhere in each corner's sweep. Since the band work it does not at one corner (typ then, fast_cold since the harmonic trap), so the entry stays as a listed miss, the same patch is caught on the small-signal gain, where any rounding residue lies far under 15 dB, and `cout_decade` is the circuit fault that moves a figure of the model.
+Under swapped_secondary the two cells are exactly alike in the simulation, so their outputs cancel to rounding error, and what the model reads is that error. Earlier sign-offs caught it on gain_p1db because the error happened to fall by 1 dB somewhere in each corner's sweep. Since the band work it does not at one corner (typ then, fast_cold since the harmonic trap, slow_cold once the transient benches moved to KLU, although the sparse-solver run of feaaa1c caught it at every corner), so the entry stays as a listed miss, the same patch is caught on the small-signal gain, where any rounding residue lies far under 15 dB, and `cout_decade` is the circuit fault that moves a figure of the model.
 
 ## Using it
 
