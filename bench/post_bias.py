@@ -6,7 +6,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from measure.settle import settle_error_pct  # noqa: E402
+from measure.settle import settle_from_records  # noqa: E402
 from measure.spicedata import read_wrdata, single_value  # noqa: E402
 from measure.supply import deck_param, shift_pct  # noqa: E402
 
@@ -29,14 +29,9 @@ def vb_at_supply(folder, name, supply):
 
 
 def main(folder):
-    running = read_wrdata(os.path.join(folder, "bias_op.txt"), list(NETS.values()))
-    record = read_wrdata(os.path.join(folder, "bias_tran.txt"), ["time"] + list(NETS.values()))
-    final = {name: single_value(running, vector, "bias_op.txt") for name, vector in NETS.items()}
-    outputs = {name: record[vector] for name, vector in NETS.items()}
-
+    final, error, _ = settle_from_records(folder, NETS, EN_RISE + SETTLE, RUNNING_FLOOR)
     for name, value in final.items():
         print(f"{name}_v = {value:.4f}")
-    error, _ = settle_error_pct(record["time"], outputs, final, EN_RISE + SETTLE, RUNNING_FLOOR)
     print(f"settle_error_pct = {error:.5f}")
 
     # power control

@@ -1,6 +1,10 @@
 """Bias settling error against the running operating point."""
 
+import os
+
 import numpy as np
+
+from measure.spicedata import read_wrdata, single_value
 
 # Smallest final value that still defines a running state
 _MIN_FINAL = 1e-3
@@ -46,3 +50,17 @@ def _error_pct(name, time, values, target, t_check, floor):
     error = max(abs(at_check - target), abs(float(values[-1]) - target))
     return 100.0 * error / abs(target)
 
+
+
+def settle_from_records(folder, nets, t_check, floor=_MIN_FINAL):
+    """Running values and the worst settling error of a bias bench's two records.
+
+    folder holds bias_op.txt (the running operating point) and bias_tran.txt (the start from EN
+    low); nets maps each output's name to its vector in both. Returns (final values, error, name).
+    """
+    running = read_wrdata(os.path.join(folder, "bias_op.txt"), list(nets.values()))
+    record = read_wrdata(os.path.join(folder, "bias_tran.txt"), ["time"] + list(nets.values()))
+    final = {name: single_value(running, vector.lower(), "bias_op.txt") for name, vector in nets.items()}
+    outputs = {name: record[vector.lower()] for name, vector in nets.items()}
+    error, worst = settle_error_pct(record["time"], outputs, final, t_check, floor)
+    return final, error, worst

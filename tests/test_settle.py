@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.settle import settle_error_pct
+from measure.settle import settle_error_pct, settle_from_records
 
 TIME = np.linspace(0, 4e-6, 4001)
 
@@ -75,3 +75,26 @@ def test_bad_inputs():
         settle_error_pct(TIME, {"vbias": broken}, {"vbias": 0.5}, 2e-6)
     with pytest.raises(ValueError, match="values for"):
         settle_error_pct(TIME, {"vbias": broken[:-1]}, {"vbias": 0.5}, 2e-6)
+
+
+def write_records(folder, final, tran):
+    """bias_op.txt with one row and bias_tran.txt, as ngspice's wrdata writes them."""
+    (folder / "bias_op.txt").write_text(" vdd              v(vb)            v(vbn)\n"
+                                        f" 1.20000000e+00  {final[0]:.8e}  {final[1]:.8e}\n")
+    rows = "".join(f" {t:.8e}  {a:.8e}  {b:.8e}\n" for t, a, b in tran)
+    (folder / "bias_tran.txt").write_text(" time             v(vb)            v(vbn)\n" + rows)
+
+
+def test_settling_from_the_records_of_a_bias_bench(tmp_path):
+    # VB settled, VBN 3 % low at the check: the worst output is VBN, and both finals are read
+    write_records(tmp_path, (0.6, 0.5), [(0.0, 0.0, 0.0), (3e-6, 0.6, 0.485), (4e-6, 0.6, 0.5)])
+    final, error, name = settle_from_records(tmp_path, {"vb": "v(vb)", "vbn": "v(vbn)"}, 3e-6, 0.25)
+    assert final == pytest.approx({"vb": 0.6, "vbn": 0.5})
+    assert (name, error) == ("vbn", pytest.approx(3.0))
+
+
+def test_settling_without_the_transient_record_fails(tmp_path):
+    write_records(tmp_path, (0.6, 0.5), [(0.0, 0.0, 0.0), (4e-6, 0.6, 0.5)])
+    (tmp_path / "bias_tran.txt").unlink()
+    with pytest.raises((OSError, ValueError)):
+        settle_from_records(tmp_path, {"vb": "v(vb)", "vbn": "v(vbn)"}, 3e-6, 0.25)
