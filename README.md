@@ -45,7 +45,7 @@ The project adds rows of its own:
 | off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.600 uA | typ | met |
 | off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit e6292fc, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `signoff run signoff/pa_core.toml` at the same commit ended SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, the rows core_symmetry and bias_block_settle, and both planted faults). That run of the top level took 22.5 minutes on 8 cores (1111 s for the rows, 242 s for the faults). With the bias's extraction on ngspice's default solver it had taken 50 minutes (`doc/failures/bias_extraction_runtime.rst`). CI_SENTENCE `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit e6292fc, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `signoff run signoff/pa_core.toml` at the same commit ended SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, the rows core_symmetry and bias_block_settle, and both planted faults). That run of the top level took 22.5 minutes on 8 cores (1111 s for the rows, 242 s for the faults). With the bias's extraction on ngspice's default solver it had taken 50 minutes (`doc/failures/bias_extraction_runtime.rst`). `.ci/run` on a clean clone of commit 6d85ad6 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 23 minutes 55 seconds on 8 cores: 198 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, its two rows and both layout faults), and a `values.csv` identical to the run behind the figures. The top level's run took about 22 minutes of it, and the KLayout LVS and the unbounded benches ran beside it. The clean-clone run before the drawn bias, of commit d47840a, took 27 minutes 20 seconds. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
@@ -243,7 +243,7 @@ make test
 
 Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. The kit's PCell library writes its via-stack code to a fixed file name in the temporary folder as it is imported (`via_stack_code_pre.py`), and two layouts started together once failed on it, so `layout/shared.py` imports the library with a temporary folder of the run's own. Two layouts can then run at once, as they do in CI when a planted fault rebuilds the layout beside another configuration's run.
 
-Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold, `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lef` writes the LEF abstracts of the drawn cells, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout, its LEF abstracts and the extraction with its equivalence run, runs the KLayout LVS, the noise, junction and network benches, then `signoff run` on every configuration in `signoff/`, all at once, and `make datasheet` on the top level's run, and prints `signoff/pending`.
+Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold (each of these writes its run under `build/bench/`, so that it can run beside a sign-off), `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lef` writes the LEF abstracts of the drawn cells, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout, its LEF abstracts and the extraction with its equivalence run, then starts `signoff run` on every configuration in `signoff/`, all at once, runs the KLayout LVS and the noise, junction and network benches beside them, and then `make datasheet` on the top level's run, and prints `signoff/pending`. `make layout` redraws the cells only when a layout script has changed, so nothing rewrites the GDS while a sign-off reads it.
 
 ## Ports
 
