@@ -5,12 +5,10 @@ One file a cell: layout/pa_cell.py, layout/pa_driver.py and layout/pa_bias.py; w
 layout/shared.py. Needs $PYTHON_EXE (KLayout's module and gdstk).
 """
 
-import sys
-
 import pa_bias
 import pa_cell
 import pa_driver
-from shared import ROOT, STRAPS, LayoutError, write_straps
+from shared import ROOT, STRAPS, run, write_straps
 
 
 def main():
@@ -22,7 +20,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (LayoutError, ImportError, OSError) as error:
-        sys.exit(f"draw: {error}")
+    run("draw", main)

@@ -5,10 +5,8 @@ python3 layout/pa_bias.py draws it alone into build/gds/pa_bias.gds; layout/draw
 cell. Needs $PYTHON_EXE (KLayout's module and gdstk).
 """
 
-import sys
-
 from shared import (GATPOLY, GDS_DIR, METAL1, MIM, MOS, NTAP, NWELL, POLY_RES, PTAP, THICKOX, Drawing,
-                    LayoutError, make_pcells)
+                    LayoutError, make_pcells, run)
 
 PORTS = ["EN", "VBN", "VBIN", "VB", "VDD", "VDD_PA", "VSS"]
 
@@ -649,12 +647,7 @@ def draw():
     """Draws pa_bias and writes its GDS."""
     drawing = draw_bias(make_pcells(pcell_specs()))
     drawing.write(GDS_DIR / "pa_bias.gds", PORTS)
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"pa_bias: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
 
 if __name__ == "__main__":
-    try:
-        draw()
-    except (LayoutError, ImportError, OSError) as error:
-        sys.exit(f"pa_bias: {error}")
+    run("pa_bias", draw)

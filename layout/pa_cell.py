@@ -6,11 +6,10 @@ drawn cell and writes circuit/pa_straps.spice. Needs $PYTHON_EXE (KLayout's modu
 """
 
 import math
-import sys
 
 from shared import (CUT_OHM, GATPOLY, GDS_DIR, METAL1, METAL2, METAL3, METAL5, MIM, MOS, NTAP, NWELL,
                     POLY_RES, PSD, PTAP, SHEET, THICKOX, Drawing, LayoutError, check_cuts, check_width,
-                    cut_ohm, finger_stripe, ladder, make_pcells, parallel_sheet)
+                    cut_ohm, finger_stripe, ladder, make_pcells, parallel_sheet, run)
 
 # Peak drain current of one side that the straps are sized for, in mA
 CELL_PEAK = 85.0
@@ -550,8 +549,6 @@ def draw():
     """Draws pa_cell, writes its GDS and returns its strap figures in ohm."""
     drawing, record, vss_cuts = draw_cell(make_pcells(pcell_specs()))
     drawing.write(GDS_DIR / "pa_cell.gds", PORTS)
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"pa_cell: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     straps = cell_straps(record, vss_cuts)
     parts = straps["parts"]
     print(f"pa_cell drain DP {straps['DP']:.4f} ohm (columns {parts['dp_columns']:.4f}, "
@@ -562,7 +559,4 @@ def draw():
 
 
 if __name__ == "__main__":
-    try:
-        draw()
-    except (LayoutError, ImportError, OSError) as error:
-        sys.exit(f"pa_cell: {error}")
+    run("pa_cell", draw)

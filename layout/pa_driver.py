@@ -5,10 +5,8 @@ python3 layout/pa_driver.py draws it alone into build/gds/pa_driver.gds; layout/
 drawn cell and writes circuit/pa_straps.spice. Needs $PYTHON_EXE (KLayout's module and gdstk).
 """
 
-import sys
-
 from shared import (DENSITY, GATPOLY, GDS_DIR, METAL1, MIM, MOS, POLY_RES, PTAP, SHEET, Drawing, LayoutError,
-                    check_cuts, check_width, finger_stripe, ladder, make_pcells, parallel_sheet)
+                    check_cuts, check_width, finger_stripe, ladder, make_pcells, parallel_sheet, run)
 
 # Peak current of one load that the straps are sized for, in mA
 DRIVER_PEAK = 15.0
@@ -329,15 +327,10 @@ def draw():
     """Draws pa_driver, writes its GDS and returns its strap figures in ohm."""
     drawing, record = draw_driver(make_pcells(pcell_specs()))
     drawing.write(GDS_DIR / "pa_driver.gds", PORTS)
-    (x0, y0), (x1, y1) = drawing.cell.bounding_box()
-    print(f"pa_driver: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     straps = driver_straps(record)
     print(f"pa_driver VSS {straps['VSS']:.4f} ohm, VDD {straps['VDD']:.4f} ohm")
     return straps
 
 
 if __name__ == "__main__":
-    try:
-        draw()
-    except (LayoutError, ImportError, OSError) as error:
-        sys.exit(f"pa_driver: {error}")
+    run("pa_driver", draw)

@@ -218,6 +218,8 @@ class Drawing:
         library.write_gds(str(path))
         if not path.exists() or path.stat().st_size == 0:
             raise LayoutError(f"{path} was not written")
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        print(f"{self.cell.name}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
 
 
 # Resistance bookkeeping
@@ -294,3 +296,10 @@ def write_straps(cell, driver):
     lines.append(".ends pa_straps")
     STRAPS.write_text("\n".join(lines) + "\n")
 
+
+def run(name, draw):
+    """Runs a layout script's entry, turning a layout, import or file error into its exit message."""
+    try:
+        draw()
+    except (LayoutError, ImportError, OSError) as error:
+        sys.exit(f"{name}: {error}")

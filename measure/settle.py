@@ -51,7 +51,6 @@ def _error_pct(name, time, values, target, t_check, floor):
     return 100.0 * error / abs(target)
 
 
-
 def settle_from_records(folder, nets, t_check, floor=_MIN_FINAL):
     """Running values and the worst settling error of a bias bench's two records.
 

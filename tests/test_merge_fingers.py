@@ -21,8 +21,9 @@ def instance(line):
     return words[1:6], dict(word.split("=") for word in words[6:])
 
 
-def instances():
-    return [instance(line) for line in merged_lines() if line.startswith("XM")]
+def instances(lines=None):
+    merged = merged_lines() if lines is None else merge_fingers.merge(lines)
+    return [instance(line) for line in merged if line.startswith("XM")]
 
 
 def test_identical_fingers_become_one_instance_of_m_single_fingers():
@@ -47,13 +48,12 @@ def test_a_finger_drawn_the_other_way_round_exchanges_its_areas_with_its_termina
 
 
 def test_a_reversed_finger_with_the_same_areas_joins_the_others():
-    lines = merge_fingers.merge([
+    merged = instances([
         ".subckt cell D G S B",
         "X0 D G S B sg13_hv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.45u",
         "X1 S G D B sg13_hv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.45u",
         ".ends cell",
     ])
-    merged = [instance(line) for line in lines if line.startswith("XM")]
     assert len(merged) == 1
     nodes, values = merged[0]
     assert nodes == ["D", "G", "S", "B", "sg13_hv_nmos"] and values["m"] == "2"
@@ -61,13 +61,12 @@ def test_a_reversed_finger_with_the_same_areas_joins_the_others():
 
 
 def test_a_dummy_with_every_terminal_on_one_net_is_left_out():
-    lines = merge_fingers.merge([
+    merged = instances([
         ".subckt cell D G S B",
         "X0 B B B B sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u",
         "X1 D G S B sg13_lv_nmos ad=0.95p pd=5.38u as=0.95p ps=5.38u w=5u l=0.13u",
         ".ends cell",
     ])
-    merged = [instance(line) for line in lines if line.startswith("XM")]
     assert [nodes for nodes, _ in merged] == [["D", "G", "S", "B", "sg13_lv_nmos"]]
 
 
