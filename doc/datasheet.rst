@@ -18,9 +18,9 @@ Features:
 - 18.8 dBm saturated output and 33 % PAE at the typical corner, at least 16 dBm and 22 % at
   every corner
 - at least 16.2 dBm, 23.3 % PAE and 19.2 dB small-signal gain at every corner from 2.400 to
-  2.4835 GHz, with H2 under -61 dBc
-- a third-harmonic trap at RFOUT: H2 and H3 at or under -33 dBm at every corner and band edge,
-  except H3 at fast_cold and 2.400 GHz (-28.7 dBm)
+  2.4835 GHz, and H2 under -61 dBc with ideal supplies and ground
+- a third-harmonic trap at RFOUT: H2 and H3 at or under -33 dBm with ideal supplies and ground,
+  at every corner and band edge, except H3 at fast_cold and 2.400 GHz (-28.7 dBm)
 - 21.6 dB small-signal gain at the typical corner, mu above 1 from 0.1 to 10 GHz at every corner
 - output power set by VDD_PA from 1.05 to 1.65 V (14.0 to 19.5 dBm at typ), and by the drive
   under that
@@ -107,8 +107,11 @@ inductor is taken to be a one-turn TopMetal2 loop with a Q of 16 at 7.3 GHz, out
 core like the transformers. H2 and H3 stay at or under -30 dBm, the spurious limit of a 2.4 GHz
 transmitter above 1 GHz (ETSI EN 300 328), at every corner and band edge but one: at fast_cold
 and 2.400 GHz H3 is -28.7 dBm, because the fast corner's MIM capacitors, 10 % under typical,
-move the notch about 5 % above 3 x 2.400 GHz. A radio that must meet the limit there with margin
-needs about 2 dB of filtering at 7.2 GHz on the board.
+move the notch about 5 % above 3 x 2.400 GHz. These figures hold with ideal supplies and with VSS
+at the load's ground. RFOUT returns through VSS, which the cells and the driver share, so an
+impedance in the VSS, VDD or VDD_PA connection raises H2 at RFOUT, and an integration must be
+simulated with its own package and ground. A radio that must meet the limit at fast_cold and
+2.400 GHz with margin needs about 2 dB of filtering at 7.2 GHz on the board.
 
 The even-mode bench kicks the drains of both cells in common mode under 5 dBm drive and compares
 the common-mode fundamental at the drains 10 ns after the kick with the one just after it. A small
@@ -337,4 +340,5 @@ and 1.2 V at typ and at 1.05 V at each corner. The enable runs have the supplies
 and the supply-order runs have no drive. Only the band rows, the band figure and the ruggedness
 tables cover 2.400 to 2.4835 GHz, and the model, the drive and supply curves, the DC power and the
 mismatch samples are at 2.400 GHz alone. The harmonics are known at Psat drive only, and a
-mismatched load only at fast_cold with the supplies at their maximum.
+mismatched load only at fast_cold with the supplies at their maximum. Every run has ideal supplies
+and ground at the pins.

@@ -20,7 +20,7 @@ Jabex is a 2.4 GHz transmit power amplifier IP for IHP SG13G2: at least 16 dBm i
 | model_agreement | model against transistors within 0.5 dB | 0.126 dB | slow_cold | model | met |
 | core_symmetry | halves of the drawn cells within 2 % | 0.139 % | fast_cold | extraction (Magic's, as it is) | met |
 
-The project adds rows of its own:
+The project adds rows of its own. The harmonic rows (`h2_band` and `harmonics`) assume ideal supplies and ground at the pins, and H2 at RFOUT rises with the impedance of the VSS, VDD and VDD_PA connections (see the band section of the datasheet).
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The project adds rows of its own:
 | off_current | supply current with EN low at most 1 uA, typical, supplies at their maximum | 0.600 uA | typ | met |
 | off_current_hot | supply current with EN low at most 40 uA, fast process at 125 C, supplies at their maximum | 31.3 uA | fast_cold at 125 C | met |
 
-Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit e6292fc, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `signoff run signoff/pa_core.toml` at the same commit ended SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, the rows core_symmetry and bias_block_settle, and both planted faults). That run of the top level took 22.5 minutes on 8 cores (1111 s for the rows, 242 s for the faults). With the bias's extraction on ngspice's default solver it had taken 50 minutes (`doc/failures/bias_extraction_runtime.rst`). `.ci/run` on a clean clone of commit 0882743 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 25 minutes 22 seconds on 8 cores (23 minutes 55 seconds for commit 6d85ad6, whose layout scripts draw the same GDS): 198 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, its two rows and both layout faults), and a `values.csv` identical to the run behind the figures. The top level's run took about 22 minutes of it, and the KLayout LVS and the unbounded benches ran beside it. The clean-clone run before the drawn bias, of commit d47840a, took 27 minutes 20 seconds. `signoff/pending` also lists the four-cell ring, the specification's later work, which is not built yet.
+Every row of the specification is met on the drawn core as Magic extracts it, across the 2.400 to 2.4835 GHz band where a row names it. Of the project's rows, `harmonics` is missed at one point: the third harmonic at fast_cold and 2.400 GHz is -28.70 dBm against -30 dBm, and every other corner and the upper band edge meet it (-33.0 dBm or lower). The three attempts and the reason are in `doc/failures/third_harmonic.rst`, and the row stands in `signoff/pending` with that figure. The stretch row pae_stretch (33.25 % against 35 %) is printed and gates nothing. The figures come from `signoff run signoff/jabex.toml` at commit e6292fc, which ended SIGNOFF OPEN: every failure in it is listed in `signoff/pending`, the harmonics row and, of the four planted-fault entries, `swapped_secondary` (see the planted faults below). `signoff run signoff/pa_core.toml` at the same commit ended SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, the rows core_symmetry and bias_block_settle, and both planted faults). That run of the top level took 22.5 minutes on 8 cores (1111 s for the rows, 242 s for the faults). With the bias's extraction on ngspice's default solver it had taken 50 minutes (`doc/failures/bias_extraction_runtime.rst`). `.ci/run` on a clean clone of commit 0882743 (empty HOME, no `../shared` beside it, so signoff's lock check was not applicable there) passed in 25 minutes 22 seconds on 8 cores (23 minutes 55 seconds for commit 6d85ad6, whose layout scripts draw the same GDS): 198 tests, `signoff/jabex.toml` at SIGNOFF OPEN with the harmonics row and the one fault entry listed, `signoff/pa_core.toml` at SIGNOFF PASS (DRC, LVS, extraction and LEF of the three drawn cells, its two rows and both layout faults), and a `values.csv` identical to the run behind the figures. The top level's run took about 22 minutes of it, and the KLayout LVS and the unbounded benches ran beside it. The clean-clone run before the drawn bias, of commit d47840a, took 27 minutes 20 seconds. `signoff/pending` also lists what is not built yet: the four-cell ring, the specification's later work, and the configuration of the crossings of passives against transistors (`signoff/crossings.toml`, which is to include the locked `signoff/crossings.limits.toml`).
 
 The earlier sign-off of this IP rested on a merge of the extracted fingers into ten-finger instances (`ng=10`), which lost about a third of the common-source gate capacitance (see the drawn core below and `doc/failures/finger_merge.rst`). Its figures were 18.79 dBm and 19.24 dB of gain at typ, and 16.30 dBm, 25.22 % and 17.66 dB at slow_hot. On the drawn core as extracted, with the tuning of that time, the gain at typ was 13.83 dB and Psat at slow_hot 12.96 dBm, so function_typ, psat, pae and gain all missed. The interstage and the bias were then retuned on the faithful extraction, and the combiner gained isolation resistors between the cells (see the design below).
 
@@ -254,7 +254,7 @@ Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitanc
 | EN | in | Enable, CMOS level on VDD. Low turns the bias off |
 | VDD | supply | Driver and bias, 1.08 to 1.32 V |
 | VDD_PA | supply | Drain supply and cascode gates, 1.35 to 1.65 V |
-| VSS | ground | Common ground |
+| VSS | ground | Common ground, and the return of RFOUT |
 
 ## Files
 
