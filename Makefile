@@ -25,7 +25,17 @@ $(STAMP): requirements.txt
 gmid: $(STAMP)
 	$(PYTHON) sizing/gmid.py
 
-test: $(STAMP)
+# Drawn core: needs the Python with KLayout's module and gdstk ($PYTHON_EXE here)
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+LAYOUT_STAMP := build/.layout-setup
+
+$(LAYOUT_STAMP): layout/requirements.txt
+	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
+	@mkdir -p build && touch $@
+
+# The LEF tests run layout/lef.py in LAYOUT_PYTHON
+test: $(STAMP) $(LAYOUT_STAMP)
 	$(PYTHON) -m pytest -q tests
 
 # Each bench target writes under build/bench/, so that it can run beside a sign-off of the same
@@ -44,15 +54,6 @@ junctions: $(STAMP)
 signoff: $(STAMP) gmid lef extract
 	signoff run signoff/pa_core.toml
 	signoff run $(CONFIG)
-
-# Drawn core: needs the Python with KLayout's module and gdstk ($PYTHON_EXE here)
-LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
-
-LAYOUT_STAMP := build/.layout-setup
-
-$(LAYOUT_STAMP): layout/requirements.txt
-	$(LAYOUT_PYTHON) -m pip install --quiet --disable-pip-version-check -r layout/requirements.txt
-	@mkdir -p build && touch $@
 
 # One file a drawn cell (layout/pa_cell.py, layout/pa_driver.py, layout/pa_bias.py), what they
 # share in layout/shared.py; layout/draw.py draws them all and writes circuit/pa_straps.spice

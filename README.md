@@ -241,7 +241,7 @@ make layout extract psat
 make test
 ```
 
-Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. The kit's PCell library writes its via-stack code to a fixed file name in the temporary folder as it is imported (`via_stack_code_pre.py`), and two layouts started together once failed on it, so `layout/shared.py` imports the library with a temporary folder of the run's own. Two layouts can then run at once, as they do in CI when a planted fault rebuilds the layout beside another configuration's run.
+Every target runs in a virtual environment under `build/venv`, which the first target makes with the first `python3` on PATH (`make setup` makes it alone) and fills from `requirements.txt`. The benches' scripts then run in it too, because the Makefile puts it first on PATH. A distribution's `python3` that refuses system-wide installs (externally managed, as Debian's is) therefore works as it is, provided its `venv` module is installed (`apt-get install python3-venv` on Debian). Both commands were run on clean clones with each of this machine's two Pythons first on PATH: `/usr/bin/python3` (Debian's 3.13, externally managed) and a pyenv build of 3.11. `SYSTEM_PYTHON=/path/to/python3` picks another. The layout script runs in `$PYTHON_EXE`, the Python that carries KLayout's module, and installs gdstk there. `make test` installs it there as well, because the LEF tests run the LEF writer there. The kit's PCell library writes its via-stack code to a fixed file name in the temporary folder as it is imported (`via_stack_code_pre.py`), and two layouts started together once failed on it, so `layout/shared.py` imports the library with a temporary folder of the run's own. Two layouts can then run at once, as they do in CI when a planted fault rebuilds the layout beside another configuration's run.
 
 Other targets: `make gmid` writes the gm/ID, triode, charge and drain capacitance tables under `build/gmid/`, `make sparam`, `make bias`, `make noise`, `make network`, `make model`, `make even_mode` and `make junctions` run the other benches at typ, `make ruggedness` runs the 3:1 load at fast_cold (each of these writes its run under `build/bench/`, so that it can run beside a sign-off), `make datasheet` redraws the datasheet's curves and table from the last `signoff run` of `signoff/jabex.toml` (it needs matplotlib, which it installs from `doc/requirements.txt`), `make lef` writes the LEF abstracts of the drawn cells, `make lvs-klayout` runs KLayout's extraction against the schematics, `make layout-png` redraws the pictures, and `make signoff` runs the whole sign-off of both configurations. CI (`.ci/run`) runs the tests, builds the tables, the layout, its LEF abstracts and the extraction with its equivalence run, then starts `signoff run` on every configuration in `signoff/`, all at once, runs the KLayout LVS and the noise, junction and network benches beside them, and then `make datasheet` on the top level's run, and prints `signoff/pending`. `make layout` redraws the cells only when a layout script has changed, so nothing rewrites the GDS while a sign-off reads it.
 
